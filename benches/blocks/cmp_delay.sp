@@ -1,0 +1,96 @@
+cmp_delay: spf_comparator delay, hysteresis, offset and resting supply current
+* signoff supplies the models, the cells and .param vdd, vref, vrst, ibias.
+*
+* Figures:
+*   delay_ns   inp crossing vref (rising) to out crossing vdd/2, 10 mV/us ramp,
+*              after 20 us at vrst
+*   offset_mv  rising trip point minus vref; the trip point is inp when out
+*              crosses vdd/2 on the 10 mV/us ramp, so the ramp's share of the
+*              delay is in it (10 mV/us x 65 ns = 0.65 mV)
+*   hyst_mv    rising trip point minus falling trip point, both on the
+*              10 mV/us ramps (dynamic: the response times of both edges
+*              are in it, roughly 1 mV)
+*   idd_ua     mean current of the comparator's own supply while resting at
+*              vrst (10 to 19.9 us), the 100 nA reference included
+*   vibias_min lowest voltage of the ibias pin over the run (spf_mirror's
+*              NMOS sink needs 0.3 V)
+* A figure whose measures failed is not printed (each measure starts from a
+* sentinel, so a failed one cannot leave an old value behind).
+
+* the comparator has its own supply, so that idd_ua is its current alone;
+* the bench's helpers run from vddb
+vddc vddc 0 {vdd}
+vddb vddb 0 {vdd}
+* vref through 1 kOhm
+vrefs vrefs 0 {vref}
+rref vrefs vrefp 1k
+* ibias: spf_mirror's NMOS sink, emulated by an ideal sink of ibias/2
+* (100 nA) with 1 GOhm in parallel. A plain 1:1 NMOS mirror was tried: at
+* 100 nA its output carries 10 to 45 % more than its input through DIBL,
+* even at l = 10 um, and that would shift every figure below.
+ibs ibp 0 {ibias/2}
+rbs ibp 0 1g
+* inp through 1 kOhm: rest at vrst for 20 us, up at 10 mV/us to 0.45 V,
+* hold 5 us, down at 10 mV/us to vrst, hold
+vin ins 0 pwl(0 {vrst} 20u {vrst} 55u 0.45 60u 0.45 95u {vrst} 100u {vrst})
+rin ins inp 1k
+xdut vddc 0 inp vrefp ibp out spf_comparator
+* load: one minimum inverter (the spf_pulse input) and 10 fF
+xmnl outb out 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xmpl outb out vddb vddb sg13_lv_pmos w=0.6u l=0.13u
+cl out 0 10f
+* vdd/2, the output threshold, as a node for the measures
+ehalf vhalf 0 vddc 0 0.5
+.csparam vref_cs={vref}
+
+.control
+* 2 ns steps throughout: 10 ns steps quantise the delay to about 10 ns
+tran 1n 100u 0 2n
+* sentinels
+let t_in_up = -1
+let t_out_up = -1
+let t_in_dn = -1
+let t_out_dn = -1
+let idd_rest = 1
+let vibias_min = -1
+meas tran t_in_up  when v(inp)=v(vrefp) rise=1
+meas tran t_out_up when v(out)=v(vhalf) rise=1
+meas tran t_in_dn  when v(inp)=v(vrefp) fall=1
+meas tran t_out_dn when v(out)=v(vhalf) fall=1
+meas tran idd_rest avg i(vddc) from=10u to=19.9u
+meas tran vibias_min min v(ibp) from=1u to=100u
+let ok_up = (t_in_up gt 0) & (t_out_up gt 0)
+let ok_dn = (t_in_dn gt 0) & (t_out_dn gt 0)
+if ok_up
+  let delay_ns = (t_out_up - t_in_up)*1e9
+  print delay_ns
+  let vtrip_up = -1
+  meas tran vtrip_up find v(inp) at=t_out_up
+  if vtrip_up gt 0
+    let offset_mv = (vtrip_up - vref_cs)*1e3
+    print offset_mv
+  end
+else
+  echo cmp_delay: no rising transition found, so no delay or offset figure
+end
+if ok_up & ok_dn
+  let vtrip_dn = -1
+  meas tran vtrip_dn find v(inp) at=t_out_dn
+  if (vtrip_up gt 0) & (vtrip_dn gt 0)
+    let hyst_mv = (vtrip_up - vtrip_dn)*1e3
+    print hyst_mv
+  end
+else
+  echo cmp_delay: a transition is missing, so no hysteresis figure
+end
+if idd_rest lt 0
+  let idd_ua = -idd_rest*1e6
+  print idd_ua
+else
+  echo cmp_delay: the supply current measure failed, so no idd figure
+end
+if vibias_min gt 0
+  print vibias_min
+end
+.endc
+.end

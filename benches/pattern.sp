@@ -1,0 +1,39 @@
+* 100-event pattern on the whole neuron, leak on
+.include benches/neuron_bench.inc
+.include tests/cases/pattern.inc
+vvdd vdd 0 {vdd}
+* bias sink with a finite output resistance
+ibias ibias 0 {ibias}
+rbias ibias 0 1g
+
+vrstn rstn_src 0 pwl(0 0 5.25u 0 5.252u {vdd})
+rrstn rstn_src rst_n 1k
+crstn rst_n 0 10f
+xload trim_load pin level=0
+xti3 trim_in3 pin level=0
+xti2 trim_in2 pin level=0
+xti1 trim_in1 pin level=0
+xti0 trim_in0 pin level=0
+
+.option method=gear reltol=1e-4
+.save v(spike) v(ready) v(mem) v(trim3) v(trim2) v(trim1) v(trim0)
+.tran 10n 215u 0 50n
+.control
+run
+let half = v(vdd)[0]/2
+meas tran t_ready when v(ready)=$&half rise=1
+meas tran trim3 find v(trim3) at=$&t_ready
+meas tran trim2 find v(trim2) at=$&t_ready
+meas tran trim1 find v(trim1) at=$&t_ready
+meas tran trim0 find v(trim0) at=$&t_ready
+let trim_code = floor((8*trim3 + 4*trim2 + 2*trim1 + trim0)/v(vdd)[0] + 0.5)
+
+* rising spike edges after ready
+let high = (v(spike) > half) * (time > t_ready)
+let points = length(high)
+let rises = (high[1,points - 1] - high[0,points - 2]) > 0.5
+let spike_count = floor(mean(rises)*(points - 1) + 0.5)
+echo trim_code = $&trim_code
+echo spike_count = $&spike_count
+.endc
+.end

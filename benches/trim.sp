@@ -1,0 +1,95 @@
+* Trim search and charge per spike, whole neuron with its logic
+.include benches/neuron_bench.inc
+vvdd vdd 0 {vdd}
+* bias sink with a finite output resistance
+ibias ibias 0 {ibias}
+rbias ibias 0 1g
+
+* first reset releases the search, the second loads code 8 through trim_in
+vrstn rstn_src 0 pwl(0 0 5.25u 0 5.252u {vdd} 130.25u {vdd} 130.252u 0 132.25u 0 132.252u {vdd})
+rrstn rstn_src rst_n 1k
+crstn rst_n 0 10f
+vload load_src 0 pwl(0 0 128u 0 128.002u {vdd})
+rload load_src trim_load 1k
+cload trim_load 0 10f
+xti3 trim_in3 pin level={vdd}
+xti2 trim_in2 pin level=0
+xti1 trim_in1 pin level=0
+xti0 trim_in0 pin level=0
+
+* leak pins at 7 through the search, off for the charge measurement
+vleak leak_src 0 pwl(0 {vdd} 55u {vdd} 55.002u 0)
+rleak2 leak_src leak2 1k
+rleak1 leak_src leak1 1k
+rleak0 leak_src leak0 1k
+
+* synapse 0 held on at code 2 after a quiet stretch once ready, the others idle at full weight
+vev0 ev0_src 0 pwl(0 0 62.5u 0 62.502u {vdd} 130u {vdd} 130.002u 0 142.5u 0 142.502u {vdd})
+rev0 ev0_src ev0 1k
+cev0 ev0 0 10f
+xev1 ev1 pin level=0
+xev2 ev2 pin level=0
+xev3 ev3 pin level=0
+xev4 ev4 pin level=0
+xev5 ev5 pin level=0
+xev6 ev6 pin level=0
+xev7 ev7 pin level=0
+xw03 w0_3 pin level=0
+xw02 w0_2 pin level=0
+xw01 w0_1 pin level={vdd}
+xw00 w0_0 pin level=0
+xwk w1_3 w1_2 w1_1 w1_0 w2_3 w2_2 w2_1 w2_0 w3_3 w3_2 w3_1 w3_0 w4_3 w4_2 w4_1 w4_0
++ w5_3 w5_2 w5_1 w5_0 w6_3 w6_2 w6_1 w6_0 w7_3 w7_2 w7_1 w7_0 weights level={vdd}
+
+.option method=gear reltol=1e-4
+.save v(vdd) v(ready) v(mem) v(vrst) v(spike) v(xn.rst) v(trim3) v(trim2) v(trim1) v(trim0) vvrst#branch
+.tran 10n 215u 0 50n
+.control
+run
+let half = v(vdd)[0]/2
+
+* searched code, then one whole spike period at code 2
+meas tran t_ready when v(ready)=$&half rise=1
+meas tran v_ready find v(mem) at=$&t_ready
+meas tran v_rst find v(vrst) at=$&t_ready
+meas tran trim3 find v(trim3) at=$&t_ready
+meas tran trim2 find v(trim2) at=$&t_ready
+meas tran trim1 find v(trim1) at=$&t_ready
+meas tran trim0 find v(trim0) at=$&t_ready
+* no-input current in vrst, over the quiet stretch before synapse 0 starts
+let t_quiet = t_ready + 1e-6
+meas tran i_rest avg i(vvrst) from=$&t_quiet to=62u
+meas tran t_spike1 when v(spike)=$&half rise=1 td=$&t_ready
+meas tran t_spike2 when v(spike)=$&half rise=2 td=$&t_ready
+meas tran t_release when v(xn.rst)=$&half fall=1 td=$&t_spike1
+meas tran i_period avg i(vvrst) from=$&t_spike1 to=$&t_spike2
+
+* the same at code 8 loaded through trim_in
+meas tran t_ready8 when v(ready)=$&half rise=2
+let t8_quiet = t_ready8 + 1e-6
+meas tran i8_rest avg i(vvrst) from=$&t8_quiet to=142u
+meas tran t8_spike1 when v(spike)=$&half rise=1 td=$&t_ready8
+meas tran t8_spike2 when v(spike)=$&half rise=2 td=$&t_ready8
+meas tran t8_release when v(xn.rst)=$&half fall=1 td=$&t8_spike1
+meas tran i8_period avg i(vvrst) from=$&t8_spike1 to=$&t8_spike2
+
+* reference charge 4 cycles x 15 units x 20 nA, and the search lands half a step below it on average
+let qnom = 1.2e-12*(1 - 1/75)
+let trim_code = floor((8*trim3 + 4*trim2 + 2*trim1 + trim0)/v(vdd)[0] + 0.5)
+let mem_at_ready_mv = (v_ready - v_rst)*1e3
+let qspike = (i_period - i_rest)*(t_spike2 - t_release)
+let qspike_untrimmed = (i8_period - i8_rest)*(t8_spike2 - t8_release)
+let qspike_error_pct = abs(qspike/qnom - 1)*100
+let qspike_untrimmed_error_pct = abs(qspike_untrimmed/qnom - 1)*100
+let qspike_pc = qspike*1e12
+let qspike_untrimmed_pc = qspike_untrimmed*1e12
+let ready_us = t_ready*1e6
+echo trim_code = $&trim_code
+echo ready_us = $&ready_us
+echo mem_at_ready_mv = $&mem_at_ready_mv
+echo qspike_pc = $&qspike_pc
+echo qspike_untrimmed_pc = $&qspike_untrimmed_pc
+echo qspike_error_pct = $&qspike_error_pct
+echo qspike_untrimmed_error_pct = $&qspike_untrimmed_error_pct
+.endc
+.end
