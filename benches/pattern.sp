@@ -16,7 +16,7 @@ xti1 trim_in1 pin level=0
 xti0 trim_in0 pin level=0
 
 .option method=gear reltol=1e-4
-.save v(spike) v(ready) v(mem) v(trim3) v(trim2) v(trim1) v(trim0)
+.save v(vdd) v(spike) v(ready) v(mem) v(trim3) v(trim2) v(trim1) v(trim0)
 .tran 10n 215u 0 50n
 .control
 run
@@ -29,9 +29,9 @@ meas tran trim0 find v(trim0) at=$&t_ready
 let trim_code = floor((8*trim3 + 4*trim2 + 2*trim1 + trim0)/v(vdd)[0] + 0.5)
 
 * rising spike edges after ready
-let high = (v(spike) > half) * (time > t_ready)
+let high = (v(spike) gt half) * (time gt t_ready)
 let points = length(high)
-let rises = (high[1,points - 1] - high[0,points - 2]) > 0.5
+let rises = (high[1,points - 1] - high[0,points - 2]) gt 0.5
 let spike_count = floor(mean(rises)*(points - 1) + 0.5)
 echo trim_code = $&trim_code
 echo spike_count = $&spike_count

@@ -5,17 +5,18 @@ vvdd vdd 0 {vdd}
 ibias ibias 0 {ibias}
 rbias ibias 0 1g
 
-* first reset releases the search, the second loads code 8 through trim_in
+* first reset releases the search, the second loads a stored code through trim_in
 vrstn rstn_src 0 pwl(0 0 5.25u 0 5.252u {vdd} 130.25u {vdd} 130.252u 0 132.25u 0 132.252u {vdd})
 rrstn rstn_src rst_n 1k
 crstn rst_n 0 10f
 vload load_src 0 pwl(0 0 128u 0 128.002u {vdd})
 rload load_src trim_load 1k
 cload trim_load 0 10f
-xti3 trim_in3 pin level={vdd}
-xti2 trim_in2 pin level=0
-xti1 trim_in1 pin level=0
-xti0 trim_in0 pin level=0
+.param loadcode = 8
+xti3 trim_in3 pin level={vdd*floor(loadcode/8)}
+xti2 trim_in2 pin level={vdd*(floor(loadcode/4) - 2*floor(loadcode/8))}
+xti1 trim_in1 pin level={vdd*(floor(loadcode/2) - 2*floor(loadcode/4))}
+xti0 trim_in0 pin level={vdd*(loadcode - 2*floor(loadcode/2))}
 
 * leak pins at 7 through the search, off for the charge measurement
 vleak leak_src 0 pwl(0 {vdd} 55u {vdd} 55.002u 0)
@@ -64,7 +65,7 @@ meas tran t_spike2 when v(spike)=$&half rise=2 td=$&t_ready
 meas tran t_release when v(xn.rst)=$&half fall=1 td=$&t_spike1
 meas tran i_period avg i(vvrst) from=$&t_spike1 to=$&t_spike2
 
-* the same at code 8 loaded through trim_in
+* the same at the code loaded through trim_in
 meas tran t_ready8 when v(ready)=$&half rise=2
 let t8_quiet = t_ready8 + 1e-6
 meas tran i8_rest avg i(vvrst) from=$&t8_quiet to=142u

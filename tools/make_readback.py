@@ -39,8 +39,10 @@ def switches():
 def deck(devices, steering):
     lines = [TEMPLATE.rstrip("\n"), "", ".control", "set noaskquit", "run"]
     lines.append("* readback vectors")
-    lines.append("save vdd " + " ".join(f"@{name}[{q}]" for name, _ in devices + steering
-                                     for q in QUANTITIES))
+    # one save line a device, since ngspice drops a very long line
+    lines.append("save vdd")
+    lines += ["save " + " ".join(f"@{name}[{q}]" for q in QUANTITIES)
+              for name, _ in devices + steering]
     lines += CONTROL_HEAD.strip("\n").splitlines()
     for state in ("dump", "delivering"):
         if state == "delivering":
