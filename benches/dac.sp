@@ -28,6 +28,7 @@ rout vo out0 1k
 .control
 dc vcode 0 15 1 vout 0.1 0.4 0.3
 let iout = i(vout)
+wrdata dac_transfer.txt iout
 let worst = 0
 foreach half 0 16
   let first = iout[$half]

@@ -47,6 +47,7 @@ xwk w1_3 w1_2 w1_1 w1_0 w2_3 w2_2 w2_1 w2_0 w3_3 w3_2 w3_1 w3_0 w4_3 w4_2 w4_1 w
 .tran 10n 215u 0 50n
 .control
 run
+wrdata membrane.txt v(mem) v(spike) v(ready)
 let half = v(vdd)[0]/2
 
 * searched code, then one whole spike period at code 2

@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was broken down by reviewers who saw only the specification, the plan and the locked rows. Each
+finding below holds a failing case that was worked by hand, and the fix that is now in the design. Two cases
+came from a second reading of the plan (R1 and R2). A test named as pending belongs to a part that is not
+built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - The bit was decided 2 cycles after delivery. A crossing late in delivery reaches the two-flop
+       synchroniser after that edge and is scored as no fire, so the search settles 1 to 10% low.
+     - breaks the trimmed charge and both function rows
+     - Decide 4 cycles after delivery ends. The model's search must use the same window.
+     - ``tests/cases/ctrl_tb.sv`` (spikes 0.5 us and 1.8 us after delivery kept, run by hand in Icarus);
+       trim deck at tt; logic bench pending
+   * - 2
+     - Resting 0.3 V below vref at code 2, a slow first stage takes 0.8 to 1.5 us to trip on a 10 mV/us ramp
+       and adds 2.6 to 4.9% to the measured charge, which the static trim never sees.
+     - breaks the trimmed charge at every corner
+     - Low-gain preamplifier with a diode share in its load, no band-limit capacitor, second stage of 0.8 uA,
+       delay at most 80 ns on 10 mV/us
+     - ``cmp_delay`` block bench at tt, ss_cold and ff_hot; slope-dependent delay in the model pending
+   * - 3
+     - Reading the input current in vrst during the hold catches the decaying reset current, 16% to 26 times
+       too high.
+     - breaks every row built on the charge measurement
+     - Mean vrst current over a whole spike period less its no-input mean, times the integration time
+     - trim deck; a known-waveform test of the measurement is pending
+   * - 4
+     - A 36 kOhm reset path leaves up to 86 mV on the membrane at release with all eight synapses at 15.
+     - breaks the pattern count, biases the charge by 0.5%
+     - Reset switch at most 2 kOhm, the model releases at vrst plus the hold drop
+     - ``integ`` block bench (0.55 to 1.63 kOhm, 0.86 to 1.29 mV at 2.4 uA); pattern count pending
+   * - 5
+     - A leak reference diode with its source at vss cuts the leak 30 to 70 times and makes it swing 2.4
+       times over temperature.
+     - the leak pins do almost nothing
+     - Reference diode in the integrator with its source at vrst, fed by a 20 nA copy
+     - ``integ`` block bench, 0.50 to 0.55 nA a unit at 0 C and 70 C
+   * - 6
+     - A trial that did not fire leaves the membrane just under vref, so the first small event after ready
+       fires.
+     - uses the whole pattern-count allowance
+     - clr held before ready on both the search and the trim_load path (4 cycles, see R1)
+     - trim deck prints the membrane at ready (0.0009 mV above vrst at tt); ``ctrl_tb.sv`` checks clr
+   * - 7
+     - The gate lines (about 8 pF on a 1.5 uS master) settle in 4 to 6 us, slewed only by the bias current
+       after a fast ramp, so a trim 10 us after power-up keeps a wrong MSB.
+     - corrupts the trim
+     - rst_n is held low at least 50 us after vdd and ibias (a datasheet requirement)
+     - ``startup`` row (14.1 us at tt)
+   * - 8
+     - The leak pins drove the sink during the search, taking 11 fC from each trial at leak 7.
+     - takes 1% of the charge budget
+     - Leak gated by the logic until ready
+     - trim deck runs the search with the leak pins at 7
+   * - 9
+     - A unit sized for gm/ID 11.5 must be 16 to 27 um long, past the model's 10 um, and a stack reads a
+       higher gm/ID at its drain end.
+     - breaks the gm/ID row or the trimmed charge
+     - Drain-end segment sized alone. The unit sweep shows that even 0.15 um by 10 um reads 12.4 per volt at
+       0 C, so the row is still open.
+     - ``unit`` block bench; ``readback`` row (12.38 at tt, pending)
+   * - 10
+     - The unit stack needs up to 1.24 V against 1.08 V, and 130 such units cost 260 CPU-minutes.
+     - DAC out of saturation at ss_cold, CI past 30 minutes
+     - 50 mV above saturation for the drain-end segment and cascode at a 0.42 V membrane, at most 1,100
+       transistors, benches from the operating point
+     - ``readback`` margins in both states; CI time in the README
+   * - R1
+     - With a 3 us refractory time, a trip 3.5 us after delivery holds the membrane until 6.5 us, but the next
+       delivery started at 6 us and lost 150 fC, so the search ended at code 3 instead of 7.
+     - breaks the trimmed charge in rare draws
+     - clr held 4 cycles, longer than the longest refractory time, before every delivery and before ready
+       (trials of 12 cycles, 52 cycles in all)
+     - ``ctrl_tb.sv`` checks the 4-cycle clr; a logic-bench case with a late spike and a 3 us hold is pending
+   * - R2
+     - An ``.op`` after a transient is a fresh DC solution with every DAC on its dump side, so output switches
+       and the cascode headroom at a 0.42 V membrane were never read.
+     - an out-of-saturation cascode or a weak output switch passes the gm/ID row
+     - A second ``.op`` with every select line on at code 15 and the membrane held at 0.42 V by the bench; the
+       worst gm/ID and the margins cover both states
+     - ``readback`` deck

@@ -1,0 +1,15 @@
+The 20 nA unit cannot reach gm/ID 12 within the model's length
+================================================================
+
+The one-device sweep (``unit`` block bench) of sg13_lv_pmos at 20 nA reads 12.4 per volt at 0 C for the
+narrowest device the kit allows, 0.15 um by 10 um, at tt, ss and ff alike. A width near 0.2 um, which the plan
+assumed, reads 13.7. A stack of segments does not help, because the drain-end segment in saturation carries the
+whole unit current at its own width and length, and the readback of the whole neuron confirms 12.38 at tt,
+0 C and 1.08 V.
+
+Cause: read through the usual relation between gm/ID and inversion coefficient, 12.4 per volt at 0 C puts a
+0.15 by 10 um PMOS at an inversion coefficient near 4.3 with 20 nA, below the 5.2 that gm/ID 11.5 needs. Meeting the row takes a length near 12 um at the
+narrowest width, or a larger unit current.
+
+Fix: none yet. The unit stays at 0.15 by 10 um for every segment and cascode, and the ``weight_gmid`` row stands
+in ``signoff/pending`` with its best figure.

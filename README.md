@@ -1,0 +1,51 @@
+# spenfire
+
+spenfire is a leaky integrate-and-fire neuron with eight current-mode synapses, built as transistor-level hard
+IP on IHP SG13G2 for an always-on sensor chip at 1.2 V (1.08 to 1.32 V, 0 to 70 C). An event on a synapse
+steers that synapse's weight, from 0 to 15 units of 20 nA, onto a 4 pF membrane for one 1 MHz clock period.
+When the membrane crosses 0.4 V the neuron emits a spike and holds the membrane at 0.1 V for its refractory
+time. Every weight is an above-threshold copy of one 200 nA bench current, and a binary search at start-up
+trims the membrane capacitor against synapse 0 itself, so the input charge that fires one spike is held near
+1.184 pC.
+
+```
+ ibias 200 nA ─► spf_mirror ──vbp, vcp──► spf_dac x8 ──────┐            vref 0.4 V
+                 (spf_core with DAC 0)                     ▼                │
+                                                   spf_integrator ──mem──► spf_comparator ──fire──► spf_pulse ──► spike
+ ev, w, leak, trim_in ─► spf_ctrl ─sel, code0, trim,──┘  ▲ vrst 0.1 V                                  │
+ clk 1 MHz, rst_n ─────►  (logic)   leak_en, clr         └──────────────── rst ◄──────────────────────┘
+                             ▲
+                             └──────────── spike, captured asynchronously
+```
+
+The analog blocks are hand-written SPICE in `cells/`, the logic is SystemVerilog in `rtl/`, and the benches
+are plain ngspice decks in `benches/` in which the logic runs through d_cosim and Icarus. The design is checked
+by operating-point readback: the id, gm, gds and vth of every weight device are saved from an operating point
+of the whole neuron, with every DAC on its dump side and again with every DAC delivering into a 0.42 V membrane.
+`doc/datasheet.rst` describes the blocks and their use.
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The main job runs the 100-event pattern on the whole neuron at the typical corner and prints the spike count
+and the trim code:
+
+    make pattern
+
+The tests build the logic and the generated decks, run pytest, and run `signoff run` on every configuration in
+`signoff/`:
+
+    make test
+
+`.ci/run` installs what the tests import and then runs `make test`. CI_TIME
+
+## Tools
+
+The project needs `signoff`, the sign-off command of this team, on the PATH. It judges every figure against
+the locked rows in `signoff/spenfire.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason, and CI passes
+on it. The simulations need ngspice with d_cosim, Icarus Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`.
+pytest comes from PyPI, and every package the project imports is served there.
