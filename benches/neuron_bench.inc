@@ -6,6 +6,10 @@
 * stepping. It adds under 1 pA on any node, well below the leak and the switch leakage.
 .option rshunt=1e12
 
+* Tighter absolute tolerances than the defaults, because every current here is a few nA. With the
+* defaults a spike edge at ss_cold stopped the transient with a timestep too small.
+.option abstol=1e-13 vntol=1e-7
+
 * bench references through 1 kOhm
 vvref vref_src 0 {vref}
 rvref vref_src vref 1k

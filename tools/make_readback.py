@@ -89,6 +89,7 @@ TEMPLATE = """\
 .option savecurrents
 * A 1 TOhm shunt on every node lets the operating point converge by gmin stepping.
 .option rshunt=1e12
+.option abstol=1e-13 vntol=1e-7
 .option method=gear reltol=1e-4
 
 vvdd vdd 0 {vdd}

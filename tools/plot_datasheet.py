@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+"""Draw the datasheet's curves from the data that the trim and dac benches write at tt."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+
+def columns(path, count):
+    """The value columns of an ngspice wrdata file, with the scale of the first."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * count:
+        raise ValueError(f"{path} holds {data.shape} values, not {count} vectors")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
+
+
+def membrane(build, out):
+    time, (mem, spike, ready) = columns(build / "spenfire.sim.trim/spec/trim/tt/membrane.txt", 3)
+    figure, axis = plt.subplots(figsize=(7, 3), dpi=100)
+    axis.plot(time * 1e6, mem, lw=0.8, label="membrane")
+    axis.plot(time * 1e6, 0.1 + 0.1 * spike / spike.max(), lw=0.6, label="spike (scaled)")
+    axis.plot(time * 1e6, 0.05 + 0.05 * ready / ready.max(), lw=0.6, label="ready (scaled)")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("V")
+    axis.set_title("Trim search, then synapse 0 at code 2 (tt, schematic)")
+    axis.legend(loc="upper right", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "membrane_tt.png")
+
+
+def dac(build, out):
+    _, (current,) = columns(build / "spenfire.sim.dac/spec/dac/tt/dac_transfer.txt", 1)
+    if current.size != 32:
+        raise ValueError("dac transfer must hold 16 codes at two output voltages")
+    codes = np.arange(16)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7, 3), dpi=100)
+    for half, volts in ((0, 0.1), (1, 0.4)):
+        part = current[16 * half:16 * half + 16]
+        lsb = (part[15] - part[0]) / 15
+        left.plot(codes, part * 1e9, "o-", ms=3, label=f"out at {volts} V")
+        right.plot(codes, (part - part[0] - lsb * codes) / lsb, "o-", ms=3, label=f"out at {volts} V")
+    left.set_xlabel("code")
+    left.set_ylabel("current (nA)")
+    right.set_xlabel("code")
+    right.set_ylabel("INL (LSB)")
+    left.legend(fontsize=7)
+    figure.suptitle("Synapse DAC at tt, schematic, no mismatch", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "dac_tt.png")
+
+
+def main():
+    build = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/signoff")
+    out = Path("doc/img")
+    out.mkdir(parents=True, exist_ok=True)
+    membrane(build, out)
+    dac(build, out)
+
+
+if __name__ == "__main__":
+    main()
