@@ -1,25 +1,8 @@
-cmpnoise: spf_comparator input-referred noise, an estimate from .noise
-* signoff supplies the models, the cells and .param vdd, vref, vrst, ibias.
-*
-* vn_uv is an estimate from .noise (small-signal noise at one operating
-* point), not a transient noise simulation.
-*
-* Setup: out is held low by a 0 V source, so the hysteresis branch stays
-* on (the state in which the comparator waits for the rising membrane) and
-* the output inverter cannot close the positive feedback loop. A DC sweep
-* then finds the inp at which n2, the stage-2 output, crosses vdd/2; vin is
-* set there, which leaves the first stage at its trip point (n1 at stage 2's
-* threshold), and .noise runs from that operating point with v(xdut.n2) as
-* the output and vin as the input. The input-referred density is integrated
-* from 1 kHz to f1, the preamplifier's own -3 dB bandwidth (inp to n1,
-* measured by .ac at the same point and printed as bw_mhz). The band starts
-* at 1 kHz because a membrane cycle lasts 10 to 100 us; drift slower than a
-* millisecond acts as offset, not noise.
-* The bench's own resistors are noiseless (noisy=0) and the ibias sink is an
-* ideal current source: vn_uv is the comparator's noise alone, the rsil in
-* its vref low pass included (rsil_noise_pct, its share of the output noise
-* power, shows that rsil's noise is in the analysis).
-* The default sparse solver is used (.options sparse), not KLU.
+* spf_comparator input-referred noise, an estimate from .noise
+* Out is held low so the hysteresis branch stays on and the loop stays open. A DC sweep puts inp at the
+* trip point, and the input-referred density is integrated from 1 kHz to the preamplifier's own -3 dB
+* bandwidth (bw_mhz). Drift slower than a millisecond acts as offset on a 10 to 100 us membrane cycle.
+* The bench resistors are noiseless, and the default sparse solver is kept because KLU breaks .noise.
 vddc vddc 0 {vdd}
 vrefs vrefs 0 {vref}
 rref vrefs vrefp 1k noisy=0

@@ -54,6 +54,7 @@ def deck(devices, steering):
         lines.append(f"echo readback {state}")
         lines.append("let gmid_max = $gmid_max")
         lines.append("let margin_min = $margin_min")
+        lines.append("let master_margin = $master_margin")
         for name, role in devices:
             lines.append(f"let gmid = @{name}[gm]/abs(@{name}[ids])")
             lines.append(f"let margin = @{name}[vds] - @{name}[vdss]")
@@ -61,9 +62,14 @@ def deck(devices, steering):
             lines.append("if gmid > gmid_max")
             lines.append("  let gmid_max = gmid")
             lines.append("end")
-            if name.endswith((".xs2.nsg13_lv_pmos", ".xc.nsg13_lv_pmos")):
+            saturated = name.endswith((".xs2.nsg13_lv_pmos", ".xc.nsg13_lv_pmos"))
+            if role == "dac" and saturated:
                 lines.append("if margin < margin_min")
                 lines.append("  let margin_min = margin")
+                lines.append("end")
+            if role == "master" and name.endswith(".xc.nsg13_lv_pmos"):
+                lines.append("if margin < master_margin")
+                lines.append("  let master_margin = margin")
                 lines.append("end")
         for name, side in steering:
             lines.append(f"let overdrive = @{name}[vgs] - @{name}[vth]")
@@ -79,6 +85,7 @@ def deck(devices, steering):
         lines.append(f"echo worst gm/ID so far, after the {state} state: $&gmid_max")
         lines.append('set gmid_max = "$&gmid_max"')
         lines.append('set margin_min = "$&margin_min"')
+        lines.append('set master_margin = "$&master_margin"')
     lines += CONTROL_TAIL.strip("\n").splitlines()
     return "\n".join(lines) + "\n"
 
@@ -157,6 +164,7 @@ rhold hold_src mem 1e15
 CONTROL_HEAD = """
 set gmid_max = 0
 set margin_min = 1
+set master_margin = 1
 """
 
 DELIVERING = """
@@ -167,8 +175,10 @@ DELIVERING = """
 CONTROL_TAIL = """
 let gmid_max = $gmid_max
 let margin_min_mv = $margin_min*1e3
+let master_cascode_margin_mv = $master_margin*1e3
 echo gmid_max = $&gmid_max
 echo margin_min_mv = $&margin_min_mv
+echo master_cascode_margin_mv = $&master_cascode_margin_mv
 .endc
 .end
 """

@@ -1,21 +1,6 @@
-cmp_delay: spf_comparator delay, hysteresis, offset and resting supply current
-* signoff supplies the models, the cells and .param vdd, vref, vrst, ibias.
-*
-* Figures:
-*   delay_ns   inp crossing vref (rising) to out crossing vdd/2, 10 mV/us ramp,
-*              after 20 us at vrst
-*   offset_mv  rising trip point minus vref; the trip point is inp when out
-*              crosses vdd/2 on the 10 mV/us ramp, so the ramp's share of the
-*              delay is in it (10 mV/us x 65 ns = 0.65 mV)
-*   hyst_mv    rising trip point minus falling trip point, both on the
-*              10 mV/us ramps (dynamic: the response times of both edges
-*              are in it, roughly 1 mV)
-*   idd_ua     mean current of the comparator's own supply while resting at
-*              vrst (10 to 19.9 us), the 100 nA reference included
-*   vibias_min lowest voltage of the ibias pin over the run (spf_mirror's
-*              NMOS sink needs 0.3 V)
-* A figure whose measures failed is not printed (each measure starts from a
-* sentinel, so a failed one cannot leave an old value behind).
+* spf_comparator delay, hysteresis, offset and resting current on a 10 mV/us ramp
+* Offset and hysteresis are read on the ramps, so the response time is inside them (about 0.65 mV).
+* Each measure starts from a sentinel and a figure is printed only if its measures succeeded.
 
 * the comparator has its own supply, so that idd_ua is its current alone;
 * the bench's helpers run from vddb

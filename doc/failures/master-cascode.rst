@@ -2,11 +2,17 @@ The master's cascode leaves saturation when hot
 ===============================================
 
 The readback at tt shows the cascode of every master unit 11 mV below its saturation voltage at 70 C and
-1.08 V, and 35 mV below at 70 C and 1.32 V. Every DAC device keeps at least 58 mV.
+1.08 V, and 35 mV below at 70 C and 1.32 V. An operating-point sweep of the mirror and one DAC at full scale
+into 0.42 V puts it 123 mV below at ff, 70 C and 1.32 V.
 
 Cause: in the low-voltage cascode master the cascode's drain is the stack's gate, so its drain-source voltage
-is the stack's Vsg less the stack's Vsd. Vsg falls with temperature while the saturation voltage rises.
+is the stack's Vsg less the stack's Vsd. At ff and 70 C the stack's Vsg is too small to hold both the stack
+and the cascode above their saturation voltages. The same sweep with two or three cascode-bias sinks instead of
+four moves the margin to the master's cascode but drops the DAC stack to 0 or 45 mV at some corner, so the
+cascode-bias chain cannot buy both.
 
-Fix: open. The master's stack Vsd can be lowered with a weaker cascode-bias chain, at the cost of the DAC
-stack's margin, or the master's stack can be given its own longer segment to raise Vsg. The figure is printed
-as ``margin_min_mv`` by the readback deck, which no locked row bounds.
+The master's cascode sits inside the diode loop, so its state hardly moves the copy. The sweep reads a full
+scale of 299.3 nA at ff, 70 C, against 299.9 nA at 0 C, a shift of 0.2%. The design keeps four sinks, which
+holds every DAC stack at least 98 mV above saturation at every corner and temperature. The readback prints the
+master's cascode margin as ``master_cascode_margin_mv`` apart from the DAC margins, and the gap stays open
+until the master is given more Vsg than the DAC units without spoiling their match.
