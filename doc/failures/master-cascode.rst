@@ -12,7 +12,7 @@ four moves the margin to the master's cascode but drops the DAC stack to 0 or 45
 cascode-bias chain cannot buy both.
 
 The master's cascode sits inside the diode loop, so its state hardly moves the copy. The sweep reads a full
-scale of 299.3 nA at ff, 70 C, against 299.9 nA at 0 C, a shift of 0.2%. The design keeps four sinks, which
+scale of 299.3 nA at ff, 70 C, against 299.8 nA at 0 C, a shift of 0.2%. The design keeps four sinks, which
 holds every DAC stack at least 98 mV above saturation at every corner and temperature. The readback prints the
 master's cascode margin as ``master_cascode_margin_mv`` apart from the DAC margins, and the gap stays open
 until the master is given more Vsg than the DAC units without spoiling their match.
