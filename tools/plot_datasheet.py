@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the datasheet's curves from the data that the trim and dac benches write at tt."""
+"""Draw the datasheet's curves from the data that the trim and dac benches write at tt in a signoff run."""
 
 import sys
 from pathlib import Path
@@ -19,8 +19,8 @@ def columns(path, count):
     return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
 
 
-def membrane(build, out):
-    time, (mem, spike, ready) = columns(build / "spenfire.sim.trim/spec/trim/tt/membrane.txt", 3)
+def membrane(runs, out):
+    time, (mem, spike, ready) = columns(runs / "trim/tt/membrane.txt", 3)
     figure, axis = plt.subplots(figsize=(7, 3), dpi=100)
     axis.plot(time * 1e6, mem, lw=0.8, label="membrane")
     axis.plot(time * 1e6, 0.1 + 0.1 * spike / spike.max(), lw=0.6, label="spike (scaled)")
@@ -33,8 +33,8 @@ def membrane(build, out):
     figure.savefig(out / "membrane_tt.png")
 
 
-def dac(build, out):
-    _, (current,) = columns(build / "spenfire.sim.dac/spec/dac/tt/dac_transfer.txt", 1)
+def dac(runs, out):
+    _, (current,) = columns(runs / "dac/tt/dac_transfer.txt", 1)
     if current.size != 32:
         raise ValueError("dac transfer must hold 16 codes at two output voltages")
     codes = np.arange(16)
@@ -55,11 +55,11 @@ def dac(build, out):
 
 
 def main():
-    build = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/signoff")
+    runs = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/signoff/spenfire/spec")
     out = Path("doc/img")
     out.mkdir(parents=True, exist_ok=True)
-    membrane(build, out)
-    dac(build, out)
+    membrane(runs, out)
+    dac(runs, out)
 
 
 if __name__ == "__main__":
