@@ -131,9 +131,13 @@ xd5 sel5 sel5_src drive
 xd6 sel6 sel6_src drive
 xd7 sel7 sel7_src drive
 
-* code 15 on every synapse, trim 8, leak and clr off
+* code 15 on every synapse, trim 8, leak off
 vhigh high 0 {vdd}
 vlow low 0 0
+
+* membrane held at vrst at the operating point, released before the first event
+* With the membrane free the operating point has no defined membrane voltage and often fails.
+vclr clr_src 0 dc {vdd} pwl(0 {vdd} 0.5u {vdd} 0.502u 0)
 xk3 code0_3 high drive
 xk2 code0_2 high drive
 xk1 code0_1 high drive
@@ -145,7 +149,7 @@ xt0 trim0 low drive
 xl2 leak_en2 low drive
 xl1 leak_en1 low drive
 xl0 leak_en0 low drive
-xc clr low drive
+xc clr clr_src drive
 xn vdd 0 ibias vref vrst
 + sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 code0_3 code0_2 code0_1 code0_0
 + trim3 trim2 trim1 trim0 leak_en2 leak_en1 leak_en0 clr
@@ -154,7 +158,7 @@ xn vdd 0 ibias vref vrst
 + spike mem spf_neuron
 cspike spike 0 20f
 
-* membrane hold, open in the transient and the first operating point
+* membrane hold at 0.42 V, open until the second operating point
 vhold hold_src 0 0.42
 rhold hold_src mem 1e15
 
@@ -169,7 +173,8 @@ set master_margin = 1
 
 DELIVERING = """
 * every synapse delivering code 15 into a membrane held at 0.42 V
-""" + "".join(f"alter vsel{k} dc = $supply\n" for k in range(8)) + """alter rhold = 1
+""" + "".join(f"alter vsel{k} dc = $supply\n" for k in range(8)) + """alter vclr dc = 0
+alter rhold = 1
 """
 
 CONTROL_TAIL = """
