@@ -89,5 +89,6 @@ built yet and stands in ``signoff/pending``.
        and the cascode headroom at a 0.42 V membrane were never read.
      - an out-of-saturation cascode or a weak output switch passes the gm/ID row
      - A second ``.op`` with every select line on at code 15 and the membrane held at 0.42 V by the bench; the
-       worst gm/ID and the margins cover both states
-     - ``readback`` deck
+       worst gm/ID and the margins cover both states. The case held: an MSB output switch read 13.7 at ss_cold,
+       0 C and 1.08 V, and 0.5 um switches bring it to 5.0.
+     - ``readback`` deck at every corner, 0 C and 70 C, 1.08 V and 1.32 V
