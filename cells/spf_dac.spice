@@ -48,17 +48,18 @@ xu13 vdd vbp vcp d3 spf_unit
 xu14 vdd vbp vcp d3 spf_unit
 
 * steering pairs
-* 0.5 um long because the halo of a minimum-length NMOS lifts its threshold to 0.58 V at ss and 0 C, which
-* left an output switch at gm/ID 13.7 with the membrane at 0.42 V and a 1.08 V supply. At 0.5 um it reads 5.
-* The gate is still small enough to couple well under 1 fC onto the membrane for each event.
+* Output switches are 0.5 um long because the halo of a minimum-length NMOS lifts its threshold to 0.58 V at
+* ss and 0 C, which left one at gm/ID 13.7 with the membrane at 0.42 V and a 1.08 V supply. At 0.5 um it reads 5.
+* Dump switches keep the halo. At code 15 the dump node falls to 0 V, and a 0.5 um dump switch then leaked
+* 1% of full scale at ff_hot. Their source sits lower, so they have overdrive to spare.
 xso0 d0 en0 out vss sg13_lv_nmos w=0.15u l=0.5u
-xsd0 d0 enb0 dump vss sg13_lv_nmos w=0.15u l=0.5u
+xsd0 d0 enb0 dump vss sg13_lv_nmos w=0.15u l=0.13u
 xso1 d1 en1 out vss sg13_lv_nmos w=0.15u l=0.5u
-xsd1 d1 enb1 dump vss sg13_lv_nmos w=0.15u l=0.5u
+xsd1 d1 enb1 dump vss sg13_lv_nmos w=0.15u l=0.13u
 xso2 d2 en2 out vss sg13_lv_nmos w=0.15u l=0.5u
-xsd2 d2 enb2 dump vss sg13_lv_nmos w=0.15u l=0.5u
+xsd2 d2 enb2 dump vss sg13_lv_nmos w=0.15u l=0.13u
 xso3 d3 en3 out vss sg13_lv_nmos w=0.15u l=0.5u
-xsd3 d3 enb3 dump vss sg13_lv_nmos w=0.15u l=0.5u
+xsd3 d3 enb3 dump vss sg13_lv_nmos w=0.15u l=0.13u
 
 * dump load, near 0.25 V at the full 300 nA
 xdump dump dump vss vss sg13_lv_nmos w=1u l=1u
