@@ -7,7 +7,8 @@
 .option rshunt=1e12
 
 * Tighter absolute tolerances than the defaults, because every current here is a few nA. With the
-* defaults a spike edge at ss_cold stopped the transient with a timestep too small.
+* defaults a spike edge at ss_cold stopped the transient with a timestep too small. The decks also
+* keep the maximum step at 20 ns for the same reason.
 .option abstol=1e-13 vntol=1e-7
 
 * bench references through 1 kOhm

@@ -17,7 +17,7 @@ xti0 trim_in0 pin level=0
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(spike) v(ready) v(mem) v(trim3) v(trim2) v(trim1) v(trim0)
-.tran 10n 215u 0 50n
+.tran 10n 215u 0 20n
 .control
 run
 let half = v(vdd)[0]/2

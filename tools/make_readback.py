@@ -162,7 +162,7 @@ cspike spike 0 20f
 vhold hold_src 0 0.42
 rhold hold_src mem 1e15
 
-.tran 10n 10u 0 50n
+.tran 10n 10u 0 20n
 """
 
 CONTROL_HEAD = """

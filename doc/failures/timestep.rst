@@ -9,3 +9,8 @@ the neuron is a few nA, so the default 1 pA absolute current tolerance was loose
 finish. In the nominal ss_cold run the trimmed charge error reads 1.214% with the new tolerances and 1.215%
 with a 20 ns maximum step instead, which also works but costs more time. Relaxing reltol to 1e-3 works too, but
 reads 1.625% on the same run.
+
+Later the readback's short transient stopped the same way on vref at ss_cold, 0 C and 1.32 V, with the new
+tolerances in place. A 20 ns maximum step, a trtol of 1 and first-order integration each let it finish. The
+whole-neuron decks (trim, pattern, idle and readback) now keep both the tighter tolerances and a 20 ns maximum
+step.
