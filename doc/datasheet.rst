@@ -101,9 +101,118 @@ PERFORMANCE_TABLE
 Blocks
 ------
 
-BLOCK_TABLE
+Each figure below is from the schematic, printed by the block's own bench with
+``signoff sim signoff/spenfire.toml BENCH --corner CORNER`` (bench name in the first column), without
+mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Budget
+   * - unit
+     - gm/ID of one 0.15 by 10 um PMOS at 20 nA, 0 C (1/V)
+     - 12.41
+     - 12.25
+     - 12.43
+     - 11.5
+   * - dac_headroom
+     - drain-end segment above saturation, code 15 into 0.42 V (mV)
+     - 127
+     - 98
+     - 165
+     - 50
+   * - dac_headroom
+     - cascode above saturation, same state (mV)
+     - 250
+     - 181
+     - 290
+     - 50
+   * - dac_headroom
+     - drop across the MSB output switch (mV)
+     - 3.3
+     - 6.6
+     - 2.7
+     - 30
+   * - cmp_delay
+     - delay on a 10 mV/us ramp after 20 us at rest (ns)
+     - 64.5
+     - 67.9
+     - 62.7
+     - 80
+   * - cmp_delay
+     - hysteresis on the ramps (mV)
+     - 4.3
+     - 4.1
+     - 8.6
+     - 2 to 10
+   * - cmp_delay
+     - supply current at rest, reference included (uA)
+     - 1.45
+     - 1.42
+     - 1.53
+     - 2.0
+   * - integ
+     - capacitance at code 0 and 15 (pF)
+     - 3.20, 4.80
+     - 3.51, 5.27
+     - 2.90, 4.34
+     - 3.2 to 4.8 nominal
+   * - integ
+     - reset switch (kOhm)
+     - 0.82
+     - 1.63
+     - 0.55
+     - 2
+   * - integ
+     - hold drop with 2.4 uA into the membrane (mV)
+     - 0.94
+     - 1.29
+     - 0.86
+     -
+   * - integ
+     - leak a unit at 0 C and 70 C (nA)
+     - 0.52, 0.53
+     - 0.50, 0.51
+     - 0.53, 0.55
+     - 0.5
+   * - integ
+     - leak with every bit off (pA)
+     - 0.015
+     - 0.001
+     - 0.77
+     - 1
+   * - pulse
+     - spike width (us)
+     - 0.62
+     - 0.66
+     - 0.59
+     - 0.2 to 1
+   * - pulse
+     - membrane hold (us)
+     - 1.75
+     - 1.93
+     - 1.59
+     - 1.2 to 3
+
+The unit current is a copy of a master of 10 units, each a two-segment source stack of 0.15 by 10 um under a
+cascode of the same size. The cascode gate comes from a three-segment diode chain at 80 nA, fed from a plain
+copy of the master, so the bias has no state in which the master carries nothing. The DAC of each synapse holds
+1, 2, 4 and 8 such units, each bit steered by a pair of NMOS switches to the membrane or to a diode-loaded dump
+node, so the units never switch off. The comparator's offset with mismatch is about 3.8 mV sigma at tt (12
+samples of its block bench). It is calibrated out by the trim, since the trim and the measurement see the same
+threshold.
 
 Open items
 ----------
 
-OPEN_ITEMS
+The gm/ID of the 20 nA devices reads up to 12.40 per volt at 0 C against the specification's 12 (see
+``doc/failures/unit-gmid.rst``). The master's cascode leaves saturation at ff and 70 C, which moves the copy by
+0.2% (``doc/failures/master-cascode.rst``). The comparator and pulse generator take their bias through plain
+NMOS copies, which give them more current than their block benches assume. The model, the logic bench, the
+flow run of the logic and the layout of spf_core are not built yet, so the pattern count is printed but not
+compared, and every figure here is from the schematic.
