@@ -96,7 +96,82 @@ comes late in one trial cannot hold the membrane into the next delivery.
 Performance
 -----------
 
-PERFORMANCE_TABLE
+Figures from ``signoff run`` on the schematic (run of ``.ci/run`` on commit 6df2394). The error of the
+charge per spike is against the nominal 1.184 pC. The worst of 6 fixed-seed mismatch samples is given beside
+the nominal run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Charge per spike after trim (pC)
+     -
+     - 1.194
+     - 1.170
+     - 1.198
+   * - Error after trim, nominal and worst sample (%)
+     - 3
+     - 0.87, 1.88
+     - 1.20, 1.85
+     - 1.15, 1.57
+   * - Error before trim, code 8, worst sample (%)
+     - reported
+     - 2.85
+     - 13.1
+     - 8.6
+   * - DAC INL, worst of 16 samples (LSB)
+     - 0.5
+     - 0.150
+     - 0.159
+     - 0.161
+   * - gm/ID of weight devices, worst of 0 and 70 C, 1.08 and 1.32 V (1/V)
+     - 12
+     - 12.38
+     - 12.22
+     - 12.40
+   * - DAC devices above saturation, worst of the same (mV)
+     - 50
+     - 88
+     - 97
+     - 73
+   * - Charge drift 0 to 70 C at 1.2 V (%)
+     - 5
+     - 0.12
+     - no value
+     - 0.45
+   * - Static supply current (uA)
+     - 8
+     - 4.52
+     -
+     -
+   * - Start-up settling of synapse 0 to 0.3% (us)
+     - 50
+     - 14.1
+     - 14.2
+     - 13.2
+   * - Comparator input noise, estimate from .noise (uV rms)
+     - 300
+     - 233
+     - 203
+     - 265
+   * - Spikes on the 100-event pattern
+     -
+     - 11
+     - 11
+     - 11
+
+.. image:: img/membrane_tt.png
+
+The membrane at tt during the search (codes 8, 12, 10 and 9 tried, 8 kept) and then with synapse 0 held at
+code 2, from the ``trim`` deck in the same run. The spike and ready traces are scaled.
+
+.. image:: img/dac_tt.png
+
+The synapse 0 DAC at tt, mismatch sample 1 of the ``dac`` deck in the same run.
 
 Blocks
 ------

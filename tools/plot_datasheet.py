@@ -34,7 +34,7 @@ def membrane(runs, out):
 
 
 def dac(runs, out):
-    _, (current,) = columns(runs / "dac/tt/dac_transfer.txt", 1)
+    _, (current,) = columns(runs / "dac/tt_sample_1/dac_transfer.txt", 1)
     if current.size != 32:
         raise ValueError("dac transfer must hold 16 codes at two output voltages")
     codes = np.arange(16)
@@ -49,7 +49,7 @@ def dac(runs, out):
     right.set_xlabel("code")
     right.set_ylabel("INL (LSB)")
     left.legend(fontsize=7)
-    figure.suptitle("Synapse DAC at tt, schematic, no mismatch", fontsize=9)
+    figure.suptitle("Synapse DAC at tt, schematic, mismatch sample 1", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "dac_tt.png")
 

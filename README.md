@@ -26,7 +26,27 @@ of the whole neuron, with every DAC on its dump side and again with every DAC de
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run` on the schematic, in the run of `.ci/run` on commit 6df2394 (8 cores). Each
+figure is the worst of its runs at that corner. Rows with mismatch add fixed-seed samples (6 for the trimmed
+charge, 16 for the INL) to the nominal run. The pattern count is printed but not yet compared with a model.
+
+| Row | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| Charge per spike after trim, error (function_typical, function_corners) | 3% | 0.87% | 1.20% | 1.15% | met |
+| Charge per spike after trim with mismatch (qspike_trimmed) | 3% | 1.88% | 1.85% | 1.57% | met |
+| Charge per spike before trim (qspike_untrimmed) | reported | 2.85% | 13.1% | 8.6% | stretch |
+| Trim code found | | 8 | 4 | 12 | |
+| DAC INL with mismatch (dac_inl) | 0.5 LSB | 0.150 | 0.159 | 0.161 | met |
+| gm/ID of weight devices, 0 to 70 C, 1.08 to 1.32 V (weight_gmid) | 12 /V | 12.38 | 12.22 | 12.40 | open |
+| Charge drift 0 to 70 C at 1.2 V (qspike_drift) | 5% | 0.12% | no value | 0.45% | open |
+| Static supply current (idle_current) | 8 uA | 4.52 uA | | | met |
+| Start-up settling of synapse 0 (startup) | 50 us | 14.1 us | 14.2 us | 13.2 us | met |
+| Comparator noise, estimate from .noise (comparator_noise) | 300 uV | 233 uV | 203 uV | 265 uV | stretch, met |
+| Spikes on the 100-event pattern | | 11 | 11 | 11 | model pending |
+
+The open rows and every part not built yet (the model, the population run, the logic bench, the flow run
+and the layout) stand in `signoff/pending` with their reasons. The drift at ss_cold has no value because one of
+its three simulations found no operating point.
 
 ## Running it
 
@@ -40,7 +60,9 @@ The tests build the logic and the generated decks, run pytest, and run `signoff 
 
     make test
 
-`.ci/run` installs what the tests import and then runs `make test`. CI_TIME
+`.ci/run` installs what the tests import and then runs `make test`. On this machine's 8 cores a whole run
+took 35 minutes (2107 s) before the last design changes, and about 31 minutes on commit 6df2394, of which the
+simulations of the specification rows took 1791 s.
 
 ## Tools
 
