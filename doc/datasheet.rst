@@ -167,7 +167,8 @@ the nominal run.
 .. image:: img/membrane_tt.png
 
 The membrane at tt during the search (codes 8, 12, 10 and 9 tried, 8 kept) and then with synapse 0 held at
-code 2, from the ``trim`` deck in the same run. The spike and ready traces are scaled.
+code 2, from the ``trim`` deck in the same run. The spike and ready traces are scaled. Both plots are drawn
+by ``tools/plot_datasheet.py`` from the data that the benches write.
 
 .. image:: img/dac_tt.png
 
