@@ -39,7 +39,7 @@ def switches():
 def deck(devices, steering):
     lines = [TEMPLATE.rstrip("\n"), "", ".control", "set noaskquit", "run"]
     lines.append("* readback vectors")
-    # one save line a device, since ngspice drops a very long line
+    # one save line a device: from a single very long line ngspice kept no vdd
     lines.append("save vdd")
     lines += ["save " + " ".join(f"@{name}[{q}]" for q in QUANTITIES)
               for name, _ in devices + steering]
