@@ -2,15 +2,16 @@
 
 IVERILOG ?= iverilog
 PYTHON ?= python3
+MAGIC ?= magic
 BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL_SOURCES := rtl/spf_ctrl.sv
 
-.PHONY: all rtl generated pattern pytest signoff test clean
+.PHONY: all rtl generated layout pattern pytest signoff test clean
 
-all: rtl generated
+all: rtl generated layout
 
 rtl: $(BUILD)/rtl/spf_ctrl.vvp
 
@@ -19,13 +20,20 @@ $(BUILD)/rtl/spf_ctrl.vvp: $(RTL_SOURCES)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -s spf_ctrl -o $@ $^
 
-generated: benches/readback.sp tests/cases/pattern.inc
-
-benches/readback.sp: tools/make_readback.py
-	$(PYTHON) tools/make_readback.py $@
+generated: tests/cases/pattern.inc
 
 tests/cases/pattern.inc tests/cases/pattern.txt: tools/make_pattern.py
 	$(PYTHON) tools/make_pattern.py tests/cases
+
+layout: $(BUILD)/gds/spf_core.gds
+
+# Magic exits 0 even when its script stops, so only a fresh GDS counts
+$(BUILD)/gds/spf_core.gds: layout/spf_core.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  layout/spf_core.tcl < /dev/null > $(BUILD)/gds/spf_core.log 2>&1
+	@test -s $@ || { tail -n 5 $(BUILD)/gds/spf_core.log; echo "layout/spf_core.tcl wrote no GDS"; exit 1; }
 
 # main job: the 100-event pattern at the typical corner
 pattern: all

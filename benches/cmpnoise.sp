@@ -6,8 +6,13 @@
 vddc vddc 0 {vdd}
 vrefs vrefs 0 {vref}
 rref vrefs vrefp 1k noisy=0
-ibs ibp 0 {ibias/2}
-rbs ibp 0 1g noisy=0
+* bias from spf_mirror's 100 nA cascoded sink, so its noise is included
+vddb vddb 0 {vdd}
+ibench vbp 0 {ibias}
+rbench vbp 0 1g noisy=0
+xbias vddb 0 vbp vcp ibp ipls ileak spf_mirror
+xpls ipls ipls vddb vddb sg13_lv_pmos w=0.15u l=10u
+vleak ileak 0 0.45
 vin inp 0 {vref} ac 1
 xdut vddc 0 inp vrefp ibp out spf_comparator
 vout out 0 0

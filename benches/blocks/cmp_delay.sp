@@ -9,12 +9,15 @@ vddb vddb 0 {vdd}
 * vref through 1 kOhm
 vrefs vrefs 0 {vref}
 rref vrefs vrefp 1k
-* ibias: spf_mirror's NMOS sink, emulated by an ideal sink of ibias/2
-* (100 nA) with 1 GOhm in parallel. A plain 1:1 NMOS mirror was tried: at
-* 100 nA its output carries 10 to 45 % more than its input through DIBL,
-* even at l = 10 um, and that would shift every figure below.
-ibs ibp 0 {ibias/2}
-rbs ibp 0 1g
+* ibias from spf_mirror's 100 nA cascoded sink, the mirror fed by the bench current
+* and its other outputs loaded as the neuron loads them
+ibench vbp 0 {ibias}
+rbench vbp 0 1g
+xbias vddb 0 vbp vcp icopy ipls ileak spf_mirror
+* ammeter on the copy
+vcopy ibp icopy 0
+xpls ipls ipls vddb vddb sg13_lv_pmos w=0.15u l=10u
+vleak ileak 0 0.45
 * inp through 1 kOhm: rest at vrst for 20 us, up at 10 mV/us to 0.45 V,
 * hold 5 us, down at 10 mV/us to vrst, hold
 vin ins 0 pwl(0 {vrst} 20u {vrst} 55u 0.45 60u 0.45 95u {vrst} 100u {vrst})
@@ -38,12 +41,14 @@ let t_in_dn = -1
 let t_out_dn = -1
 let idd_rest = 1
 let vibias_min = -1
+let icopy_avg = -1
 meas tran t_in_up  when v(inp)=v(vrefp) rise=1
 meas tran t_out_up when v(out)=v(vhalf) rise=1
 meas tran t_in_dn  when v(inp)=v(vrefp) fall=1
 meas tran t_out_dn when v(out)=v(vhalf) fall=1
 meas tran idd_rest avg i(vddc) from=10u to=19.9u
 meas tran vibias_min min v(ibp) from=1u to=100u
+meas tran icopy_avg avg i(vcopy) from=10u to=19.9u
 let ok_up = (t_in_up gt 0) & (t_out_up gt 0)
 let ok_dn = (t_in_dn gt 0) & (t_out_dn gt 0)
 if ok_up
@@ -76,6 +81,12 @@ else
 end
 if vibias_min gt 0
   print vibias_min
+end
+if icopy_avg gt 0
+  let ibias_na = icopy_avg*1e9
+  print ibias_na
+else
+  echo cmp_delay: the bias copy measure failed, so no ibias figure
 end
 .endc
 .end

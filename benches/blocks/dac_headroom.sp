@@ -23,10 +23,10 @@ rout vo out0 1k
 .control
 op
 * drain-end segment, cascode and output switch of the LSB and MSB units
-let seg_lsb = @n.xdut.xdac0.xu0.xs2.nsg13_lv_pmos[vds] - @n.xdut.xdac0.xu0.xs2.nsg13_lv_pmos[vdss]
-let seg_msb = @n.xdut.xdac0.xu14.xs2.nsg13_lv_pmos[vds] - @n.xdut.xdac0.xu14.xs2.nsg13_lv_pmos[vdss]
-let casc_lsb = @n.xdut.xdac0.xu0.xc.nsg13_lv_pmos[vds] - @n.xdut.xdac0.xu0.xc.nsg13_lv_pmos[vdss]
-let casc_msb = @n.xdut.xdac0.xu14.xc.nsg13_lv_pmos[vds] - @n.xdut.xdac0.xu14.xc.nsg13_lv_pmos[vdss]
+let seg_lsb = @n.xdut.xdac0.xu0.xs3.nsg13_lv_pmos[vds] - @n.xdut.xdac0.xu0.xs3.nsg13_lv_pmos[vdss]
+let seg_msb = @n.xdut.xdac0.xu14.xs3.nsg13_lv_pmos[vds] - @n.xdut.xdac0.xu14.xs3.nsg13_lv_pmos[vdss]
+let casc_lsb = @n.xdut.xdac0.xu0.xc2.nsg13_lv_pmos[vds] - @n.xdut.xdac0.xu0.xc2.nsg13_lv_pmos[vdss]
+let casc_msb = @n.xdut.xdac0.xu14.xc2.nsg13_lv_pmos[vds] - @n.xdut.xdac0.xu14.xc2.nsg13_lv_pmos[vdss]
 let stack_margin_mv = min(seg_lsb, seg_msb)*1e3
 let cascode_margin_mv = min(casc_lsb, casc_msb)*1e3
 let switch_drop_mv = @n.xdut.xdac0.xso3.nsg13_lv_nmos[vds]*1e3

@@ -1,9 +1,14 @@
 * spf_pulse widths after a comparator trip
 vvdd vdd 0 {vdd}
-* bias sink as the mirror gives it
-inb vdd nb 20n
-xnd nb nb 0 0 sg13_lv_nmos w=0.3u l=5u
-xnb ibias nb 0 0 sg13_lv_nmos w=0.3u l=5u
+* bias from spf_mirror's 20 nA cascoded sink, the mirror fed by the bench current
+vddb vddb 0 {vdd}
+ibench vbp 0 {ibias}
+rbench vbp 0 1g
+xbias vddb 0 vbp vcp icmp icopy ileak spf_mirror
+vcmp icmp 0 0.7
+vleak ileak 0 0.45
+* ammeter on the copy
+vcopy ibias icopy 0
 xdut vdd 0 fire clr ibias spike rst spf_pulse
 
 * trip lasting 150 ns, as the comparator gives once the membrane is pulled down
@@ -20,10 +25,13 @@ cspike spike 0 20f
 .control
 run
 let half = v(vdd)[0]/2
-meas tran spike_us trig v(spike) val=$&half rise=1 targ v(spike) val=$&half fall=1
-meas tran refractory_us trig v(rst) val=$&half rise=1 targ v(rst) val=$&half fall=1
-let spike_us = spike_us*1e6
-let refractory_us = refractory_us*1e6
+meas tran t_spike trig v(spike) val=$&half rise=1 targ v(spike) val=$&half fall=1
+meas tran icopy_avg avg i(vcopy) from=1u to=4.9u
+meas tran t_refractory trig v(rst) val=$&half rise=1 targ v(rst) val=$&half fall=1
+let spike_us = t_spike*1e6
+let refractory_us = t_refractory*1e6
+let ibias_na = icopy_avg*1e9
+echo ibias_na = $&ibias_na
 echo spike_us = $&spike_us
 echo refractory_us = $&refractory_us
 .endc
