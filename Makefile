@@ -4,12 +4,12 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 MAGIC ?= magic
 BUILD := build
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# the crossings configuration is run by hand, never by CI
+CONFIGS := signoff/spf_core.toml signoff/spenfire.toml
 
 RTL_SOURCES := rtl/spf_ctrl.sv
 
-.PHONY: all rtl generated layout pattern pytest signoff test clean
+.PHONY: all rtl generated layout pattern pytest signoff test trim-mc30 crossings clean
 
 all: rtl generated layout
 
@@ -38,6 +38,16 @@ $(BUILD)/gds/spf_core.gds: layout/spf_core.tcl
 # main job: the 100-event pattern at the typical corner
 pattern: all
 	signoff sim signoff/spenfire.toml pattern --corner tt
+
+# outside CI: the trimmed charge with 30 fixed-seed samples at tt
+trim-mc30: all
+	signoff sim signoff/spenfire.toml trim --corner tt --samples 30 --out $(BUILD)/trim-mc30
+
+# outside CI: every block bench at the four corner crossings, on the schematic
+CROSSING_BENCHES := unit mirror_step dac_headroom dac integ cmp_delay pulse cmpnoise
+crossings: all
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner ss_typ,ff_low,ss_bcs,ff_wcs \
+	  --out $(BUILD)/crossings
 
 pytest: all
 	$(PYTHON) -m pytest -q tests

@@ -2,13 +2,15 @@
 * Each deck adds the supply, the bias sink, rst_n, events, weights, leak, trim_in and trim_load.
 .include cells/spf_neuron.spice
 
-* A 1 TOhm shunt on every node lets the whole neuron find its operating point by gmin
-* stepping. It adds under 1 pA on any node, well below the leak and the switch leakage.
+* A 1 TOhm shunt on every node gives the nodes that only a sub-nA current defines (floating trim
+* plates, gates of off switches) a path to ground. It adds under 1 pA on any node, well below the
+* leak and the switch leakage. The decks start from a supply ramp, so no operating point is solved.
 .option rshunt=1e12
 
 * Tighter absolute tolerances than the defaults, because every current here is a few nA. With the
 * defaults a spike edge at ss_cold stopped the transient with a timestep too small. The decks also
-* keep the maximum step at 20 ns for the same reason.
+* keep the maximum step at 20 ns for the same reason. KLU ran faster but stopped at ss edges with
+* either setting of these tolerances.
 .option abstol=1e-13 vntol=1e-7
 
 * bench references through 1 kOhm

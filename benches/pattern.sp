@@ -1,32 +1,39 @@
 * 100-event pattern on the whole neuron, leak on
 .include benches/neuron_bench.inc
 .include tests/cases/pattern.inc
-vvdd vdd 0 {vdd}
+* supply and bias ramp over 5 us and the run starts from the ramp (uic); rst_n low for 20 us
+vvdd vdd 0 pwl(0 0 5u {vdd})
 * bias sink with a finite output resistance
-ibias ibias 0 {ibias}
+ibias ibias 0 pwl(0 0 5u {ibias})
 rbias ibias 0 1g
 
-vrstn rstn_src 0 pwl(0 0 5.25u 0 5.252u {vdd})
+vrstn rstn_src 0 pwl(0 0 20.25u 0 20.252u {vdd})
 rrstn rstn_src rst_n 1k
 crstn rst_n 0 10f
-xload trim_load pin level=0
-xti3 trim_in3 pin level=0
-xti2 trim_in2 pin level=0
-xti1 trim_in1 pin level=0
-xti0 trim_in0 pin level=0
+
+* The code is loaded through trim_in rather than searched, since the count is compared with
+* the model at the code the transistors run. The trim deck runs the search at every corner.
+xload trim_load pin level={vdd}
+.param loadcode = 8
+xti3 trim_in3 pin level={vdd*floor(loadcode/8)}
+xti2 trim_in2 pin level={vdd*(floor(loadcode/4) - 2*floor(loadcode/8))}
+xti1 trim_in1 pin level={vdd*(floor(loadcode/2) - 2*floor(loadcode/4))}
+xti0 trim_in0 pin level={vdd*(loadcode - 2*floor(loadcode/2))}
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(spike) v(ready) v(mem) v(trim3) v(trim2) v(trim1) v(trim0)
-.tran 10n 215u 0 20n
+.tran 10n 182u 0 20n uic
 .control
 run
-let half = v(vdd)[0]/2
+* the supply ramps from zero, so logic levels are read against its final value
+let vsup = v(vdd)[length(v(vdd)) - 1]
+let half = vsup/2
 meas tran t_ready when v(ready)=$&half rise=1
 meas tran trim3 find v(trim3) at=$&t_ready
 meas tran trim2 find v(trim2) at=$&t_ready
 meas tran trim1 find v(trim1) at=$&t_ready
 meas tran trim0 find v(trim0) at=$&t_ready
-let trim_code = floor((8*trim3 + 4*trim2 + 2*trim1 + trim0)/v(vdd)[0] + 0.5)
+let trim_code = floor((8*trim3 + 4*trim2 + 2*trim1 + trim0)/vsup + 0.5)
 
 * rising spike edges after ready
 let high = (v(spike) gt half) * (time gt t_ready)

@@ -1,15 +1,20 @@
 * Trim search and charge per spike, whole neuron with its logic
 .include benches/neuron_bench.inc
-vvdd vdd 0 {vdd}
+* The supply and the bias current come up over 5 us and the run starts from that ramp (uic),
+* as a chip does, so no operating point is solved. rst_n is released at 20 us, earlier than the
+* 50 us the datasheet asks, so the search runs on a less settled bias than a chip will see.
+* Synapse 0's full scale is within 0.3% by 14.2 us at every corner (startup bench), and the
+* charge is measured after 74 us, once the no-input current in vrst has settled.
+vvdd vdd 0 pwl(0 0 5u {vdd})
 * bias sink with a finite output resistance
-ibias ibias 0 {ibias}
+ibias ibias 0 pwl(0 0 5u {ibias})
 rbias ibias 0 1g
 
 * first reset releases the search, the second loads a stored code through trim_in
-vrstn rstn_src 0 pwl(0 0 5.25u 0 5.252u {vdd} 130.25u {vdd} 130.252u 0 132.25u 0 132.252u {vdd})
+vrstn rstn_src 0 pwl(0 0 20.25u 0 20.252u {vdd} 128.25u {vdd} 128.252u 0 130.25u 0 130.252u {vdd})
 rrstn rstn_src rst_n 1k
 crstn rst_n 0 10f
-vload load_src 0 pwl(0 0 128u 0 128.002u {vdd})
+vload load_src 0 pwl(0 0 126u 0 126.002u {vdd})
 rload load_src trim_load 1k
 cload trim_load 0 10f
 .param loadcode = 8
@@ -19,16 +24,23 @@ xti1 trim_in1 pin level={vdd*(floor(loadcode/2) - 2*floor(loadcode/4))}
 xti0 trim_in0 pin level={vdd*(loadcode - 2*floor(loadcode/2))}
 
 * leak pins at 7 through the search, off for the charge measurement
-vleak leak_src 0 pwl(0 {vdd} 55u {vdd} 55.002u 0)
+vleak leak_src 0 pwl(0 {vdd} 70u {vdd} 70.002u 0)
 rleak2 leak_src leak2 1k
 rleak1 leak_src leak1 1k
 rleak0 leak_src leak0 1k
 
 * synapse 0 held on at code 2 after a quiet stretch once ready, the others idle at full weight
-vev0 ev0_src 0 pwl(0 0 62.5u 0 62.502u {vdd} 130u {vdd} 130.002u 0 142.5u 0 142.502u {vdd})
+vev0 ev0_src 0 pwl(0 0 77.5u 0 77.502u {vdd} 128u {vdd} 128.002u 0 140.5u 0 140.502u {vdd})
 rev0 ev0_src ev0 1k
 cev0 ev0 0 10f
-xev1 ev1 pin level=0
+
+* Three events of weight 15 on synapse 1 (0.9 pC) bring the first spike of each phase within
+* about 10 us. The measured period runs from the release after that spike to the next one, on
+* synapse 0 alone, and the burst always ends before the release.
+vev1 ev1_src 0 pwl(0 0 77.5u 0 77.502u {vdd} 80.5u {vdd} 80.502u 0 140.5u 0 140.502u {vdd}
++ 143.5u {vdd} 143.502u 0)
+rev1 ev1_src ev1 1k
+cev1 ev1 0 10f
 xev2 ev2 pin level=0
 xev3 ev3 pin level=0
 xev4 ev4 pin level=0
@@ -44,11 +56,13 @@ xwk w1_3 w1_2 w1_1 w1_0 w2_3 w2_2 w2_1 w2_0 w3_3 w3_2 w3_1 w3_0 w4_3 w4_2 w4_1 w
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(ready) v(mem) v(vrst) v(spike) v(xn.rst) v(trim3) v(trim2) v(trim1) v(trim0) vvrst#branch
-.tran 10n 215u 0 20n
+.tran 10n 195u 0 20n uic
 .control
 run
 wrdata membrane.txt v(mem) v(spike) v(ready)
-let half = v(vdd)[0]/2
+* the supply ramps from zero, so logic levels are read against its final value
+let vsup = v(vdd)[length(v(vdd)) - 1]
+let half = vsup/2
 
 * searched code, then one whole spike period at code 2
 meas tran t_ready when v(ready)=$&half rise=1
@@ -60,7 +74,7 @@ meas tran trim1 find v(trim1) at=$&t_ready
 meas tran trim0 find v(trim0) at=$&t_ready
 * no-input current in vrst, over the quiet stretch before synapse 0 starts
 let t_quiet = t_ready + 1e-6
-meas tran i_rest avg i(vvrst) from=$&t_quiet to=62u
+meas tran i_rest avg i(vvrst) from=$&t_quiet to=77u
 meas tran t_spike1 when v(spike)=$&half rise=1 td=$&t_ready
 meas tran t_spike2 when v(spike)=$&half rise=2 td=$&t_ready
 meas tran t_release when v(xn.rst)=$&half fall=1 td=$&t_spike1
@@ -69,7 +83,7 @@ meas tran i_period avg i(vvrst) from=$&t_spike1 to=$&t_spike2
 * the same at the code loaded through trim_in
 meas tran t_ready8 when v(ready)=$&half rise=2
 let t8_quiet = t_ready8 + 1e-6
-meas tran i8_rest avg i(vvrst) from=$&t8_quiet to=142u
+meas tran i8_rest avg i(vvrst) from=$&t8_quiet to=140u
 meas tran t8_spike1 when v(spike)=$&half rise=1 td=$&t_ready8
 meas tran t8_spike2 when v(spike)=$&half rise=2 td=$&t_ready8
 meas tran t8_release when v(xn.rst)=$&half fall=1 td=$&t8_spike1
@@ -77,7 +91,7 @@ meas tran i8_period avg i(vvrst) from=$&t8_spike1 to=$&t8_spike2
 
 * reference charge 4 cycles x 15 units x 20 nA, and the search lands half a step below it on average
 let qnom = 1.2e-12*(1 - 1/75)
-let trim_code = floor((8*trim3 + 4*trim2 + 2*trim1 + trim0)/v(vdd)[0] + 0.5)
+let trim_code = floor((8*trim3 + 4*trim2 + 2*trim1 + trim0)/vsup + 0.5)
 let mem_at_ready_mv = (v_ready - v_rst)*1e3
 let qspike = (i_period - i_rest)*(t_spike2 - t_release)
 let qspike_untrimmed = (i8_period - i8_rest)*(t8_spike2 - t8_release)

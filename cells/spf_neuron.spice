@@ -43,8 +43,8 @@ xint vdd vss mem vrst rst t3 t2 t1 t0 l2 l1 l0 ileak spf_integrator
 xcmp vdd vss mem vref icmp fire spf_comparator
 xpls vdd vss fire c ipls spike rst spf_pulse
 
-* estimated wire loads
-* The gate lines and the membrane run the length of the eight synapses, about 400 um each.
+* estimated wire loads of the lines outside the drawn core (spf_core's own wiring comes from its extraction)
+* The gate lines and the membrane run on from the core along the seven other synapses, about 400 um each.
 cwbp ibias vss 60f
 cwcp vcp vss 60f
 cwmem mem vss 40f

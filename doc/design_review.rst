@@ -58,7 +58,7 @@ built yet and stands in ``signoff/pending``.
        after a fast ramp, so a trim 10 us after power-up keeps a wrong MSB.
      - corrupts the trim
      - rst_n is held low at least 50 us after vdd and ibias (a datasheet requirement)
-     - ``startup`` row (14.1 us at tt)
+     - ``startup`` row at every corner on the extracted core
    * - 8
      - The leak pins drove the sink during the search, taking 11 fC from each trial at leak 7.
      - takes 1% of the charge budget
@@ -68,15 +68,16 @@ built yet and stands in ``signoff/pending``.
      - A unit sized for gm/ID 11.5 must be 16 to 27 um long, past the model's 10 um, and a stack reads a
        higher gm/ID at its drain end.
      - breaks the gm/ID row or the trimmed charge
-     - Drain-end segment sized alone. The unit sweep shows that even 0.15 um by 10 um reads 12.4 per volt at
-       0 C, so the row is still open.
-     - ``unit`` block bench; ``readback`` row (12.38 at tt, pending)
+     - First fixed with a drain-end segment sized alone, which could not work (S1). The weight device is now
+       the whole stack.
+     - ``unit`` block bench; ``readback`` row, see S1
    * - 10
      - The unit stack needs up to 1.24 V against 1.08 V, and 130 such units cost 260 CPU-minutes.
      - DAC out of saturation at ss_cold, CI past 30 minutes
-     - 50 mV above saturation for the drain-end segment and cascode at a 0.42 V membrane, at most 1,100
-       transistors, benches from the operating point
-     - ``readback`` margins in both states; CI time in the README
+     - 50 mV above saturation for the source stack and the cascode stack at a 0.42 V membrane. The neuron
+       has 1,125 transistors, 25 over the plan's 1,100, and the whole-neuron benches start from a supply
+       ramp rather than an operating point (see S4).
+     - ``readback`` margins in both states; ``dac_headroom`` block bench; CI time in the README
    * - R1
      - With a 3 us refractory time, a trip 3.5 us after delivery holds the membrane until 6.5 us, but the next
        delivery started at 6 us and lost 150 fC, so the search ended at code 3 instead of 7.
@@ -92,3 +93,44 @@ built yet and stands in ``signoff/pending``.
        worst gm/ID and the margins cover both states. The case held: an MSB output switch read 13.7 at ss_cold,
        0 C and 1.08 V, and 0.5 um switches bring it to 5.0.
      - ``readback`` deck at every corner, 0 C and 70 C, 1.08 V and 1.32 V
+   * - S1
+     - One 0.15 by 10 um PMOS at 20 nA reads gm/ID 12.4 at 0 C at every process corner, and so does the
+       drain-end segment of any stack, because it carries the whole current at its own size. Judged per
+       segment the gm/ID row can never be met.
+     - the gm/ID row open at every corner
+     - A weight device is the stack (one gate, one well), which conducts as one device of the total length.
+       Its gm/ID is dI/dVg of the whole stack, computed from the segments' id, gm, gds and gmb. The cascode is
+       a stack too.
+     - ``stack_known_answer`` block bench (two 10 um segments against one 20 um device, within 2%);
+       ``tests/test_readback.py`` (a lone segment, a swapped order, a dropped gmb, an unordered stack);
+       ``readback`` row at every corner, 0 and 70 C, 1.08 and 1.32 V
+   * - S2
+     - Each instance carries its own 4 nm width error, 2.7% of a 0.15 um segment at any length. A unit of two
+       0.15 um segments reads 2.2% in a one-unit Monte Carlo, which puts DAC 0's gain against the master at
+       1.8% at two sigma and the charge budget at -3.7% and +3.6%.
+     - breaks the trimmed charge with mismatch
+     - Source stack of three 0.3 by 10 um segments, cascode stack of 10 plus 5 um at 0.15 um
+     - ``unit_montecarlo`` block bench (fixed seeds, prints the unit sigma); ``qspike_trimmed`` with 6 samples
+       at every corner; ``trim-mc30`` with 30 samples at tt outside CI
+   * - S3
+     - Probes written by schematic path find nothing once spf_core is extracted, because the extracted
+       netlist renumbers its devices.
+     - the gm/ID row has no value once the core is drawn
+     - The readback is a command bench that finds each stack from the nets of the netlist it is given and
+       orders it from its source end.
+     - ``readback`` at every corner on the extracted core; ``tests/test_readback.py`` on a schematic and an
+       extracted netlist of the same stacks
+   * - S4
+     - The first cut took 31 minutes on 8 cores with 840 PSP instances. The new unit adds about 260, and the
+       extracted core and its own configuration come on top.
+     - misses the 30-minute CI aim
+     - Every bench's CPU time is measured. The drift's held runs load the code and never search, the pattern
+       runs at a loaded code, and the first spike of each measured phase is brought early by a short burst on
+       synapse 1. The README gives the CI time against the 30-minute aim.
+     - CI wall time and the CPU table in the README
+   * - S5
+     - The master's Vsg of about 0.47 V at ff and 70 C must hold both its source stack and its cascode, and no
+       cascode bias saturates both the master's cascode and the DAC stacks there.
+     - none, the copy ratio moves by less than 0.05%
+     - Accepted. The readback prints the master's copy error.
+     - ``readback`` at ff_hot, 70 C

@@ -51,9 +51,10 @@ def test_load_code_is_replaced_once():
         drift.set_load_code(body, 16)
 
 
-def test_trim_deck_carries_the_load_code():
-    body = (ROOT / "benches/trim.sp").read_text()
+def test_held_deck_carries_the_load_code_and_never_searches():
+    body = (ROOT / "benches/held.sp").read_text()
     assert ".param loadcode = 5" in drift.set_load_code(body, 5)
+    assert "xload trim_load pin level={vdd}" in body
 
 
 def test_figures_read_named_values():

@@ -104,6 +104,17 @@ def test_short_run_is_not_judged(tmp_path, capsys):
     assert "wide_space_margin_um" not in out
 
 
+def test_narrow_ring_is_wide_only_where_a_strap_joins_it(tmp_path, capsys):
+    ring = (8, 0, 0, 0, 11, 0.16)
+    strap = (8, 0, 5, -2, 5.6, 0.16)
+    beside_ring = (8, 0, 1, 0.345, 10, 0.555)
+    code, out = run(write_gds(tmp_path / "r.gds", [ring, strap, beside_ring]), capsys)
+    assert "wide_space_margin_um" not in out
+    beside_strap = (8, 0, 5.8, -1.9, 5.96, -0.2)
+    code, out = run(write_gds(tmp_path / "s.gds", [ring, strap, beside_strap]), capsys)
+    assert figure(out, "wide_space_margin_um") == pytest.approx(-0.02, abs=1e-6)
+
+
 def test_metal2_rule_is_wider_than_metal1(tmp_path, capsys):
     shapes = [(10, 0, 0, 0, 0.5, 5), (10, 0, 0.73, 0, 0.93, 5)]
     code, out = run(write_gds(tmp_path / "j.gds", shapes), capsys)

@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Charge-per-spike drift: trim at 27 C, then hold that code at 0 C and 70 C, all at 1.2 V."""
+"""Charge-per-spike drift: trim at 27 C, then hold that code at 0 C and 70 C, all at 1.2 V.
+
+The trim deck searches at 27 C. The held runs use the held deck, which loads the code
+through trim_in from its first reset and does not search again.
+"""
 
 import os
 import re
@@ -9,6 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 TRIM_DECK = Path("benches/trim.sp")
+HELD_DECK = Path("benches/held.sp")
 FIXTURE = Path("benches/neuron_bench.inc")
 SUPPLY = 1.2
 TRIM_TEMP = 27
@@ -29,10 +34,10 @@ def set_conditions(header, temp, vdd):
 
 
 def set_load_code(body, code):
-    """The trim deck with code loaded through trim_in in place of its default."""
+    """The held deck with code loaded through trim_in in place of its default."""
     pattern = re.compile(r"^\.param loadcode = \d+$", re.M)
     if len(pattern.findall(body)) != 1 or not 0 <= code <= 15:
-        raise ValueError("trim deck needs one loadcode parameter and a code from 0 to 15")
+        raise ValueError("held deck needs one loadcode parameter and a code from 0 to 15")
     return pattern.sub(f".param loadcode = {code}", body)
 
 
@@ -40,7 +45,7 @@ def inline_fixture(body, fixture, root):
     """The deck with its fixture include written out and $ROOT resolved, as signoff does for decks."""
     include = f".include {FIXTURE}"
     if body.count(include) != 1:
-        raise ValueError(f"trim deck must include {FIXTURE} once")
+        raise ValueError(f"deck must include {FIXTURE} once")
     return body.replace(include, fixture.replace("$ROOT", str(root)))
 
 
@@ -80,19 +85,27 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
-    title, body = TRIM_DECK.read_text().split("\n", 1)
-    body = inline_fixture(body, FIXTURE.read_text(), Path.cwd())
+    fixture = FIXTURE.read_text()
 
-    def deck(temp, code):
+    def deck(path, temp, body_edit):
+        title, body = path.read_text().split("\n", 1)
+        body = body_edit(inline_fixture(body, fixture, Path.cwd()))
         return (f"{title}\n" + set_conditions(header, temp, SUPPLY)
-                + f".include {netlist}\n" + set_load_code(body, code))
+                + f".include {netlist}\n" + body)
 
-    trimmed = figures(run(folder, "trim_27c", deck(TRIM_TEMP, 8)), ["trim_code", "qspike_pc"])
+    trimmed = figures(run(folder, "trim_27c", deck(TRIM_DECK, TRIM_TEMP, lambda body: body)),
+                      ["trim_code", "qspike_pc"])
     code = int(trimmed["trim_code"])
+    held_deck = lambda temp: deck(HELD_DECK, temp, lambda body: set_load_code(body, code))
     with ThreadPoolExecutor(len(HELD_TEMPS)) as pool:
-        logs = list(pool.map(lambda temp: run(folder, f"held_{temp}c", deck(temp, code)),
+        logs = list(pool.map(lambda temp: run(folder, f"held_{temp}c", held_deck(temp)),
                              HELD_TEMPS))
-    held = [figures(log, ["qspike_untrimmed_pc"])["qspike_untrimmed_pc"] for log in logs]
+    held = []
+    for temp, log in zip(HELD_TEMPS, logs):
+        found = figures(log, ["held_code", "qspike_held_pc"])
+        if int(found["held_code"]) != code:
+            raise ValueError(f"held run at {temp} C ran code {int(found['held_code'])}, not {code}")
+        held.append(found["qspike_held_pc"])
 
     print(f"trim_code = {code}")
     for temp, charge in zip(HELD_TEMPS, held):

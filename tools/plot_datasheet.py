@@ -27,7 +27,7 @@ def membrane(runs, out):
     axis.plot(time * 1e6, 0.05 + 0.05 * ready / ready.max(), lw=0.6, label="ready (scaled)")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.set_title("Trim search, then synapse 0 at code 2 (tt, schematic)")
+    axis.set_title("Trim search, then synapse 0 at code 2 (tt, extracted core)")
     axis.legend(loc="upper right", fontsize=7)
     figure.tight_layout()
     figure.savefig(out / "membrane_tt.png")
@@ -49,7 +49,7 @@ def dac(runs, out):
     right.set_xlabel("code")
     right.set_ylabel("INL (LSB)")
     left.legend(fontsize=7)
-    figure.suptitle("Synapse DAC at tt, schematic, mismatch sample 1", fontsize=9)
+    figure.suptitle("Synapse DAC at tt, extracted core, mismatch sample 1", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "dac_tt.png")
 

@@ -145,26 +145,27 @@ def farthest_from_ties(n_active, ties, dbu, step_um=SAMPLE_STEP_UM):
 
 # Wide lines
 
-def on_boundary(edge, wide, dbu):
-    middle = db.Point((edge.p1.x + edge.p2.x) // 2, (edge.p1.y + edge.p2.y) // 2)
-    probe = db.Region(db.Box(middle.x - 1, middle.y - 1, middle.x + 1, middle.y + 1))
-    return not (probe & wide).is_empty()
-
-
 def smallest_wide_space(metal, rule, dbu):
-    """(space in um, edge pair) beside a line wider than the rule's width, or None if none is in reach."""
+    """(space in um, edge pair) beside a line wider than the rule's width, or None if none is in reach.
+
+    Only the outline of the wide part itself faces a neighbour, and its run is measured along that part.
+    A narrow ring that a wide strap joins is wide only where the strap is, so a neighbour beside the rest
+    of the ring is judged by the plain spacing rule, which is not ours to measure.
+    """
     half = int(math.floor(rule.wider_than_um / 2 / dbu))
+    metal = metal.merged()
     wide = metal.sized(-half).sized(half) & metal
     if wide.is_empty():
         return None
+    outline = wide.edges() & metal.edges()
     window = int(round((rule.space_um + SEARCH_PAST_RULE_UM) / dbu))
     run = int(round(rule.run_above_um / dbu)) + 1
-    pairs = metal.space_check(window, False, db.Metrics.Euclidian, None, run, None)
+    pairs = outline.separation_check(metal.edges(), window, False, db.Metrics.Euclidian, None, run, None)
     best = None
     for pair in pairs.each():
-        if not (on_boundary(pair.first, wide, dbu) or on_boundary(pair.second, wide, dbu)):
-            continue
         space = pair.distance() * dbu
+        if space <= 0:
+            continue
         if best is None or space < best[0]:
             best = (space, pair)
     return best
