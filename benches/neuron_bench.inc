@@ -7,11 +7,10 @@
 * leak and the switch leakage. The decks start from a supply ramp, so no operating point is solved.
 .option rshunt=1e12
 
-* Tighter absolute tolerances than the defaults, because every current here is a few nA. With the
-* defaults a spike edge at ss_cold stopped the transient with a timestep too small. The decks also
-* keep the maximum step at 20 ns for the same reason. KLU ran faster but stopped at ss edges with
-* either setting of these tolerances.
-.option abstol=1e-13 vntol=1e-7
+* A tighter voltage tolerance than the default. With the defaults a spike edge at ss_cold stopped the
+* transient with a timestep too small, and so did a tighter current tolerance once spf_core was
+* extracted, on select and spike edges at ss. The decks also keep the maximum step at 20 ns.
+.option vntol=1e-7
 
 * bench references through 1 kOhm
 vvref vref_src 0 {vref}

@@ -15,47 +15,61 @@ tolerances in place. A 20 ns maximum step, a trtol of 1 and first-order integrat
 whole-neuron decks (trim, pattern, idle and readback) now keep both the tighter tolerances and a 20 ns maximum
 step.
 
-Once spf_core was extracted the same stop came back in a new form. The pattern deck at tt stopped at 176.0 us
-on a select line buffer (xn.s0) with the default solver and the tighter tolerances. With KLU and the tighter
-tolerances both held runs of the drift bench at ss stopped at a spike edge (66.97 us at 70 C on a node ngspice
-did not name, 98.72 us at 0 C on the code0 bit 3 buffer). We ran the 70 C held run with five settings:
+Once spf_core was extracted the same stop came back on select and spike edges at ss. With the default solver
+and both tighter tolerances, the pattern deck at tt stopped at 176.0 us on the select line buffer xn.s0, and in a
+full run three of the six ss_cold mismatch samples of the trim deck stopped: sample 2 at 141.004 us on xn.s0 (the
+clock edge at which synapses 0 and 1 both start), sample 3 at 188.6 us on the code0 bit 3 buffer and sample 5
+at 85.06 us on ibias. With KLU the drift's held runs at ss stopped at spike edges instead.
+
+Cause: not found in full. The stop is reproducible for a given sample and falls where a buffer or the pulse
+generator switches, and relaxing the absolute current tolerance of 0.1 pA alone removes it, so we read it as a
+convergence test that the extracted coupling capacitance makes too tight to meet on those edges.
+
+We ran the second sample with several settings (CPU seconds with ten runs sharing the machine):
 
 .. list-table::
    :header-rows: 1
 
    * - Setting
      - Finishes
-     - Held charge (pC)
+     - Trimmed charge error (%)
      - CPU (s)
-   * - KLU, abstol 1e-13, vntol 1e-7
-     - no
+   * - abstol 1e-13, vntol 1e-7 (as before)
+     - no, 141.004 us
      -
      -
-   * - default solver, abstol 1e-13, vntol 1e-7
+   * - the same with itl4 = 100
+     - no, 141.004 us
+     -
+     -
+   * - the same with 10 ns bridge edges
+     - no, 141.008 us
+     -
+     -
+   * - the same with buffers of 0.5 um length
+     - no, 186.6 us
+     -
+     -
+   * - the same with chgtol 1e-16
      - yes
-     - 1.18586
-     - 243
-   * - KLU, default tolerances
+     - 0.545
+     - 734
+   * - the same with chgtol 1e-15
      - yes
-     - 1.18557
-     - 220
-   * - KLU, abstol 1e-13, vntol 1e-7, chgtol 1e-16
+     - 0.504
+     - 579
+   * - default abstol, vntol 1e-7
      - yes
-     - 1.18720
-     - 310
-   * - KLU, first-order integration
-     - yes
-     - 1.19564
-     - 406
+     - 0.460
+     - 473
 
-At 0 C the default solver with the tighter tolerances read 1.18543 pC and KLU with the default tolerances
-1.18541 pC. KLU with the default tolerances then stopped the same way early in the search at ss_cold, in the
-trim deck's third mismatch sample (40.9 us, on ibias), in the drift's trim run (40.8 us) and in the pattern deck
-(42.2 us, on xn.s0). KLU with chgtol finished, but costs 30% more CPU on every whole-neuron run.
+The charge tolerance cures the stop too but costs 20 to 45% more CPU on every whole-neuron run, and KLU
+stopped at ss edges with either current tolerance.
 
-Fix: the whole-neuron fixture keeps the default solver with the tighter tolerances, the setting that the
-most runs have finished with. The pattern deck that stopped at 176 us searched its code and started its events
-at 75 us. It now loads its code and starts its events at 30 us, and that deck finished at tt. A stop of this
-kind in any whole-neuron run leaves its row with no value, so it shows in the signoff report and is never
-read as a pass. The readback keeps its own tighter tolerances, since it solves two operating points and runs
-no transient.
+Fix: the whole-neuron fixture keeps vntol at 1e-7 and returns abstol to its default of 1 pA, which is still
+four orders of magnitude below the smallest current that the benches measure (40 nA of synapse 0 at code 2). The same
+setting finished the third and fifth ss_cold samples and both held runs of the drift at ss. It did not finish
+the pattern deck at ss_cold, which stops at 138.07 us on the code0 bit 3 buffer. That corner of the pattern
+gives no count until this is mended, and the row stands open with the reason. The held charges at 0 C and 70 C read 1.18542 and 1.18581 pC, against 1.18543 and 1.18586 pC with
+both tighter tolerances. The readback keeps its own tighter tolerances, since it solves two operating points and
+runs no transient.
