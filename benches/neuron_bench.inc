@@ -7,10 +7,10 @@
 * leak and the switch leakage. The decks start from a supply ramp, so no operating point is solved.
 .option rshunt=1e12
 
-* A tighter voltage tolerance than the default. With the defaults a spike edge at ss_cold stopped the
-* transient with a timestep too small, and so did a tighter current tolerance once spf_core was
-* extracted, on select and spike edges at ss. The decks also keep the maximum step at 20 ns.
-.option vntol=1e-7
+* Tighter voltage and charge tolerances than the defaults. Without them select and spike edges stopped
+* the transient with a timestep too small at several corners and samples once spf_core was extracted.
+* The decks also keep the maximum step at 20 ns.
+.option vntol=1e-7 chgtol=1e-15
 
 * bench references through 1 kOhm
 vvref vref_src 0 {vref}

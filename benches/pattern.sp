@@ -22,7 +22,7 @@ xti0 trim_in0 pin level={vdd*(loadcode - 2*floor(loadcode/2))}
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(spike) v(ready) v(mem) v(trim3) v(trim2) v(trim1) v(trim0)
-.tran 10n 182u 0 20n uic
+.tran 10n 179u 0 20n uic
 .control
 run
 * the supply ramps from zero, so logic levels are read against its final value

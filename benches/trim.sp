@@ -11,10 +11,10 @@ ibias ibias 0 pwl(0 0 5u {ibias})
 rbias ibias 0 1g
 
 * first reset releases the search, the second loads a stored code through trim_in
-vrstn rstn_src 0 pwl(0 0 20.25u 0 20.252u {vdd} 128.25u {vdd} 128.252u 0 130.25u 0 130.252u {vdd})
+vrstn rstn_src 0 pwl(0 0 20.25u 0 20.252u {vdd} 123.25u {vdd} 123.252u 0 125.25u 0 125.252u {vdd})
 rrstn rstn_src rst_n 1k
 crstn rst_n 0 10f
-vload load_src 0 pwl(0 0 126u 0 126.002u {vdd})
+vload load_src 0 pwl(0 0 121u 0 121.002u {vdd})
 rload load_src trim_load 1k
 cload trim_load 0 10f
 .param loadcode = 8
@@ -30,15 +30,15 @@ rleak1 leak_src leak1 1k
 rleak0 leak_src leak0 1k
 
 * synapse 0 held on at code 2 after a quiet stretch once ready, the others idle at full weight
-vev0 ev0_src 0 pwl(0 0 77.5u 0 77.502u {vdd} 128u {vdd} 128.002u 0 140.5u 0 140.502u {vdd})
+vev0 ev0_src 0 pwl(0 0 77.5u 0 77.502u {vdd} 123u {vdd} 123.002u 0 130.5u 0 130.502u {vdd})
 rev0 ev0_src ev0 1k
 cev0 ev0 0 10f
 
-* Three events of weight 15 on synapse 1 (0.9 pC) bring the first spike of each phase within
-* about 10 us. The measured period runs from the release after that spike to the next one, on
-* synapse 0 alone, and the burst always ends before the release.
-vev1 ev1_src 0 pwl(0 0 77.5u 0 77.502u {vdd} 80.5u {vdd} 80.502u 0 140.5u 0 140.502u {vdd}
-+ 143.5u {vdd} 143.502u 0)
+* Three events of weight 15 on synapse 1 (0.9 pC) bring the first spike of each phase within about
+* 8 us. The burst must end before that spike, because charge that arrives during the hold flows into
+* vrst within the measured period. A fourth event fired the neuron during the burst and read 13% high.
+vev1 ev1_src 0 pwl(0 0 77.5u 0 77.502u {vdd} 80.5u {vdd} 80.502u 0 130.5u 0 130.502u {vdd}
++ 133.5u {vdd} 133.502u 0)
 rev1 ev1_src ev1 1k
 cev1 ev1 0 10f
 xev2 ev2 pin level=0
@@ -56,7 +56,7 @@ xwk w1_3 w1_2 w1_1 w1_0 w2_3 w2_2 w2_1 w2_0 w3_3 w3_2 w3_1 w3_0 w4_3 w4_2 w4_1 w
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(ready) v(mem) v(vrst) v(spike) v(xn.rst) v(trim3) v(trim2) v(trim1) v(trim0) vvrst#branch
-.tran 10n 195u 0 20n uic
+.tran 10n 183u 0 20n uic
 .control
 run
 wrdata membrane.txt v(mem) v(spike) v(ready)
@@ -80,10 +80,9 @@ meas tran t_spike2 when v(spike)=$&half rise=2 td=$&t_ready
 meas tran t_release when v(xn.rst)=$&half fall=1 td=$&t_spike1
 meas tran i_period avg i(vvrst) from=$&t_spike1 to=$&t_spike2
 
-* the same at the code loaded through trim_in
+* the same at the code loaded through trim_in, with the no-input current of the first phase, which
+* does not depend on the code
 meas tran t_ready8 when v(ready)=$&half rise=2
-let t8_quiet = t_ready8 + 1e-6
-meas tran i8_rest avg i(vvrst) from=$&t8_quiet to=140u
 meas tran t8_spike1 when v(spike)=$&half rise=1 td=$&t_ready8
 meas tran t8_spike2 when v(spike)=$&half rise=2 td=$&t_ready8
 meas tran t8_release when v(xn.rst)=$&half fall=1 td=$&t8_spike1
@@ -94,7 +93,7 @@ let qnom = 1.2e-12*(1 - 1/75)
 let trim_code = floor((8*trim3 + 4*trim2 + 2*trim1 + trim0)/vsup + 0.5)
 let mem_at_ready_mv = (v_ready - v_rst)*1e3
 let qspike = (i_period - i_rest)*(t_spike2 - t_release)
-let qspike_untrimmed = (i8_period - i8_rest)*(t8_spike2 - t8_release)
+let qspike_untrimmed = (i8_period - i_rest)*(t8_spike2 - t8_release)
 let qspike_error_pct = abs(qspike/qnom - 1)*100
 let qspike_untrimmed_error_pct = abs(qspike_untrimmed/qnom - 1)*100
 let qspike_pc = qspike*1e12

@@ -5,7 +5,7 @@ spenfire integrates weighted input events on a membrane capacitor and fires a sp
 charge reaches its threshold. Each of the eight synapses holds a 4-bit weight. An event on synapse k, sampled
 on a rising clock edge, steers w_k x 20 nA onto the membrane for exactly one 1 MHz period, so it delivers
 w_k x 20 fC. The comparator fires when the membrane passes vref (0.4 V), the pulse generator issues a spike of
-about 0.6 us and holds the membrane at vrst (0.1 V) for about 1.7 us, and integration then starts again. Charge
+about @@SPIKE@@ us and holds the membrane at vrst (0.1 V) for about @@HOLD@@ us, and integration then starts again. Charge
 that arrives during the hold is lost. A programmable leak drains the membrane toward vrst.
 
 The charge that fires one spike is set by the membrane capacitance, which a 4-bit trim adjusts in steps of
@@ -93,202 +93,107 @@ trim_in, holds the membrane for 4 cycles and raises ready.
 The 4-cycle hold before each delivery is longer than the longest refractory time (3 us), so a spike that
 comes late in one trial cannot hold the membrane into the next delivery.
 
+rst_n must stay low for at least 50 us after vdd and ibias are up. The gate lines of the weight mirror carry
+several picofarads and settle slowly, and the no-input current in vrst takes about as long (it is still 35%
+high 25 us after a 5 us supply ramp). The startup row measures synapse 0's full-scale current after that ramp
+and finds it within 0.3% after @@STARTUP@@ us. The trim deck releases rst_n at 20 us, earlier than this
+requirement, so its search runs on a less settled bias than a chip will see, and it measures the charge only
+after 74 us.
+
 Performance
 -----------
 
-Figures from ``signoff run`` on the schematic (run of ``.ci/run`` on commit 6df2394). The error of the
-charge per spike is against the nominal 1.184 pC. The worst of 6 fixed-seed mismatch samples is given beside
-the nominal run.
+@@PERF@@
+
+Weight devices and gm/ID
+------------------------
+
+Each weight current flows through one unit, a source stack of three 0.3 by 10 um PMOS segments under vbp and a
+cascode stack of a 10 um and a 5 um segment at 0.15 um under vcp. The segments of a stack share one gate and one
+n-well and conduct as one transistor of the stack's total length, so the weight device is the stack. Its gm/ID
+is the stack's own sensitivity to its gate, with its source and drain held:
+
+    gm/ID = (dI/dVg) / I
+
+The readback computes it from the id, gm, gds and gmb of the stack's segments at the operating point, ordered
+from the source end, and prints each segment's own figure beside it. A segment's own figure is not judged. The
+drain-end segment carries the whole current at a fraction of the stack's length, so it reads high. The master
+and the leak reference use the same unit, and the on steering switches are judged as single devices.
+
+The worst case is ss_cold at 0 C and 1.08 V with every DAC delivering code 15 into a membrane held at 0.42 V.
+There the readback of the extracted core reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stack
+     - Stack gm/ID (1/V)
+     - Segments from the source end (1/V)
+     - Drain end above saturation (mV)
+   * - DAC source stack
+     - @@G_SRC@@
+     - @@G_SRC_SEG@@
+     - @@M_SRC@@
+   * - DAC cascode stack
+     - @@G_CAS@@
+     - @@G_CAS_SEG@@
+     - @@M_CAS@@
+   * - on output switch (one device)
+     - @@G_SW@@
+     -
+     -
+
+The master's cascode falls @@M_MASTER@@ mV below its saturation voltage at 70 C and 1.32 V. It sits inside the
+master's diode loop, so the copy moves by @@COPY@@% at most, which the readback prints as the master's copy
+error. This is accepted (see ``doc/failures/master-cascode.rst``).
+
+Blocks
+------
+
+@@BLOCKS@@
+
+Layout
+------
+
+spf_core holds the master (10 units), the cascode bias branch, the NMOS bias copies and the DAC of synapse 0
+(15 units with their switches and gating). It is drawn by ``layout/spf_core.tcl`` in Magic from the PDK's
+device generators: 27 unit columns (10 master units, 15 DAC units, the reference and the leak unit) stand in
+mirror-symmetric order about the middle DAC unit, between two dummy columns at each end, under straight gate
+lines in one n-well, with substrate ties along every NMOS row, over a strip of the steering switches, the gating
+logic, the cascode bias branch and the NMOS copies. The other synapses, the integrator, the comparator and the
+pulse generator are not drawn yet.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-   * - Charge per spike after trim (pC)
-     -
-     - 1.194
-     - 1.170
-     - 1.198
-   * - Error after trim, nominal and worst sample (%)
-     - 3
-     - 0.87, 1.88
-     - 1.20, 1.85
-     - 1.15, 1.57
-   * - Error before trim, code 8, worst sample (%)
-     - reported
-     - 2.85
-     - 13.1
-     - 8.6
-   * - DAC INL, worst of 16 samples (LSB)
-     - 0.5
-     - 0.150
-     - 0.159
-     - 0.161
-   * - gm/ID of weight devices, worst of 0 and 70 C, 1.08 and 1.32 V (1/V)
-     - 12
-     - 12.38
-     - 12.22
-     - 12.40
-   * - DAC devices above saturation, worst of the same (mV)
-     - 50
-     - 88
-     - 97
-     - 73
-   * - Charge drift 0 to 70 C at 1.2 V (%)
-     - 5
-     - 0.12
-     - no value
-     - 0.45
-   * - Static supply current (uA)
-     - 8
-     - 4.52
-     -
-     -
-   * - Start-up settling of synapse 0 to 0.3% (us)
-     - 50
-     - 14.1
-     - 14.2
-     - 13.2
-   * - Comparator input noise, estimate from .noise (uV rms)
-     - 300
-     - 233
-     - 203
-     - 265
-   * - Spikes on the 100-event pattern
-     -
-     - 11
-     - 11
-     - 11
+     - Value
+     - Source
+   * - Area
+     - @@AREA@@ um2
+     - ``signoff/spf_core.toml``, @@RUN@@
+   * - DRC and LVS
+     - clean, netlists match
+     - the same run
+   * - DAC INL on the extracted core, worst of 16 samples (tt, ss_cold, ff_hot)
+     - @@CORE_INL@@ LSB (limit 0.5)
+     - the same run
+   * - LU.b, largest distance from an N+ area outside a well to a substrate tie
+     - @@LUB@@ um (rule 20, margin @@LUB_M@@ um)
+     - ``python3 tools/rule_margins.py build/gds/spf_core.gds``
+   * - Space beside a wide line, worst margin over Metal1 to TopMetal2
+     - @@WIDE_M@@ um (Metal1, rule 0.22 um beside lines wider than 0.3 um)
+     - the same script
 
-.. image:: img/membrane_tt.png
+.. image:: img/spf_core_layout.png
 
-The membrane at tt during the search (codes 8, 12, 10 and 9 tried, 8 kept) and then with synapse 0 held at
-code 2, from the ``trim`` deck in the same run. The spike and ready traces are scaled. Both plots are drawn
-by ``tools/plot_datasheet.py`` from the data that the benches write.
-
-.. image:: img/dac_tt.png
-
-The synapse 0 DAC at tt, mismatch sample 1 of the ``dac`` deck in the same run.
-
-Blocks
-------
-
-Each figure below is from the schematic, printed by the block's own bench with
-``signoff sim signoff/spenfire.toml BENCH --corner CORNER`` (bench name in the first column), without
-mismatch.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Figure
-     - tt
-     - ss_cold
-     - ff_hot
-     - Budget
-   * - unit
-     - gm/ID of one 0.15 by 10 um PMOS at 20 nA, 0 C (1/V)
-     - 12.41
-     - 12.25
-     - 12.43
-     - 11.5
-   * - dac_headroom
-     - drain-end segment above saturation, code 15 into 0.42 V (mV)
-     - 127
-     - 98
-     - 165
-     - 50
-   * - dac_headroom
-     - cascode above saturation, same state (mV)
-     - 250
-     - 181
-     - 290
-     - 50
-   * - dac_headroom
-     - drop across the MSB output switch (mV)
-     - 3.3
-     - 6.6
-     - 2.7
-     - 30
-   * - cmp_delay
-     - delay on a 10 mV/us ramp after 20 us at rest (ns)
-     - 64.5
-     - 67.9
-     - 62.7
-     - 80
-   * - cmp_delay
-     - hysteresis on the ramps (mV)
-     - 4.3
-     - 4.1
-     - 8.6
-     - 2 to 10
-   * - cmp_delay
-     - supply current at rest, reference included (uA)
-     - 1.45
-     - 1.42
-     - 1.53
-     - 2.0
-   * - integ
-     - capacitance at code 0 and 15 (pF)
-     - 3.20, 4.80
-     - 3.51, 5.27
-     - 2.90, 4.34
-     - 3.2 to 4.8 nominal
-   * - integ
-     - reset switch (kOhm)
-     - 0.82
-     - 1.63
-     - 0.55
-     - 2
-   * - integ
-     - hold drop with 2.4 uA into the membrane (mV)
-     - 0.94
-     - 1.29
-     - 0.86
-     -
-   * - integ
-     - leak a unit at 0 C and 70 C (nA)
-     - 0.52, 0.53
-     - 0.50, 0.51
-     - 0.53, 0.55
-     - 0.5
-   * - integ
-     - leak with every bit off (pA)
-     - 0.015
-     - 0.001
-     - 0.77
-     - 1
-   * - pulse
-     - spike width (us)
-     - 0.62
-     - 0.66
-     - 0.59
-     - 0.2 to 1
-   * - pulse
-     - membrane hold (us)
-     - 1.75
-     - 1.93
-     - 1.59
-     - 1.2 to 3
-
-The unit current is a copy of a master of 10 units, each a two-segment source stack of 0.15 by 10 um under a
-cascode of the same size. The cascode gate comes from a three-segment diode chain at 80 nA, fed from a plain
-copy of the master, so the bias has no state in which the master carries nothing. The DAC of each synapse holds
-1, 2, 4 and 8 such units, each bit steered by a pair of NMOS switches to the membrane or to a diode-loaded dump
-node, so the units never switch off. The comparator's offset with mismatch is about 3.8 mV sigma at tt (12
-samples of its block bench). It is calibrated out by the trim, since the trim and the measurement see the same
-threshold.
+The layout of spf_core, drawn by ``tools/plot_layout.py`` from the GDS that ``make layout`` writes.
 
 Open items
 ----------
 
-The gm/ID of the 20 nA devices reads up to 12.40 per volt at 0 C against the specification's 12 (see
-``doc/failures/unit-gmid.rst``). The master's cascode leaves saturation at ff and 70 C, which moves the copy by
-0.2% (``doc/failures/master-cascode.rst``). The comparator and pulse generator take their bias through plain
-NMOS copies, which give them more current than their block benches assume. The model, the logic bench, the
-flow run of the logic and the layout of spf_core are not built yet, so the pattern count is printed but not
-compared, and every figure here is from the schematic.
+The Python model of the neuron, the population run, the logic's self-checking bench and reset test, and the
+place-and-route of the logic are not built yet, so the pattern count is printed but not compared with a model,
+and those rows stand in ``signoff/pending``. Only spf_core is drawn. The analog top holds 1,186 transistors
+(each m of a kit device counted), 86 more than the 1,100 budgeted, mostly because the three-segment source
+stack adds one device to each of the 132 units of the mirror, the DACs, the reference and the leak.

@@ -15,17 +15,18 @@ tolerances in place. A 20 ns maximum step, a trtol of 1 and first-order integrat
 whole-neuron decks (trim, pattern, idle and readback) now keep both the tighter tolerances and a 20 ns maximum
 step.
 
-Once spf_core was extracted the same stop came back on select and spike edges at ss. With the default solver
-and both tighter tolerances, the pattern deck at tt stopped at 176.0 us on the select line buffer xn.s0, and in a
+Once spf_core was extracted the same stop came back on select and spike edges. With the default solver and
+both tighter tolerances, the pattern deck at tt stopped at 176.0 us on the select line buffer xn.s0, and in a
 full run three of the six ss_cold mismatch samples of the trim deck stopped: sample 2 at 141.004 us on xn.s0 (the
 clock edge at which synapses 0 and 1 both start), sample 3 at 188.6 us on the code0 bit 3 buffer and sample 5
 at 85.06 us on ibias. With KLU the drift's held runs at ss stopped at spike edges instead.
 
-Cause: not found in full. The stop is reproducible for a given sample and falls where a buffer or the pulse
-generator switches, and relaxing the absolute current tolerance of 0.1 pA alone removes it, so we read it as a
-convergence test that the extracted coupling capacitance makes too tight to meet on those edges.
+Cause: not found in full. Each stop is reproducible for a given sample and falls where a buffer or the pulse
+generator switches. The extraction adds small coupling capacitances to the gating nodes of spf_core, some of which
+float behind two off transistors, and the default charge tolerance of 10 fC is far above the charge that such a
+node holds. We read the stops as the step control missing the error on those nodes until Newton fails.
 
-We ran the second sample with several settings (CPU seconds with ten runs sharing the machine):
+We ran the second ss_cold sample with several settings (CPU seconds with eight to ten runs sharing the machine):
 
 .. list-table::
    :header-rows: 1
@@ -62,14 +63,17 @@ We ran the second sample with several settings (CPU seconds with ten runs sharin
      - yes
      - 0.460
      - 473
+   * - default abstol, vntol 1e-7, chgtol 1e-15
+     - yes
+     - 0.499
+     - 550
 
-The charge tolerance cures the stop too but costs 20 to 45% more CPU on every whole-neuron run, and KLU
-stopped at ss edges with either current tolerance.
+The setting without chgtol then stopped the first tt sample at 52.8 us on ibias and the pattern deck at ss_cold
+at 138.07 us. With chgtol 1e-15 and the default abstol, the first tt sample, the second and the fifth ss_cold
+samples all finished (1.289%, 0.499% and 0.829%). KLU stopped at ss edges with either current tolerance.
 
-Fix: the whole-neuron fixture keeps vntol at 1e-7 and returns abstol to its default of 1 pA, which is still
-four orders of magnitude below the smallest current that the benches measure (40 nA of synapse 0 at code 2). The same
-setting finished the third and fifth ss_cold samples and both held runs of the drift at ss. It did not finish
-the pattern deck at ss_cold, which stops at 138.07 us on the code0 bit 3 buffer. That corner of the pattern
-gives no count until this is mended, and the row stands open with the reason. The held charges at 0 C and 70 C read 1.18542 and 1.18581 pC, against 1.18543 and 1.18586 pC with
-both tighter tolerances. The readback keeps its own tighter tolerances, since it solves two operating points and
-runs no transient.
+Fix: the whole-neuron fixture sets vntol 1e-7 and chgtol 1e-15 and leaves abstol at its default of 1 pA, four
+orders of magnitude below the smallest current that the benches measure (40 nA of synapse 0 at code 2). The
+charge tolerance costs about 17% more CPU on every whole-neuron run. A stop of this kind in any run leaves its
+row with no value, so it shows in the signoff report and is never read as a pass. The readback keeps its own
+tighter tolerances, since it solves two operating points and runs no transient.
