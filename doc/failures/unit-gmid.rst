@@ -11,5 +11,8 @@ Cause: read through the usual relation between gm/ID and inversion coefficient, 
 0.15 by 10 um PMOS at an inversion coefficient near 4.3 with 20 nA, below the 5.2 that gm/ID 11.5 needs. Meeting the row takes a length near 12 um at the
 narrowest width, or a larger unit current.
 
-Fix: none yet. The unit stays at 0.15 by 10 um for every segment and cascode, and the ``weight_gmid`` row stands
-in ``signoff/pending`` with its best figure.
+Fix: the weight device is the whole stack, whose segments share one gate and one n-well and conduct as one
+transistor of the total length. Its gm/ID is dI/dVg of the stack with its outer terminals held, which the
+readback computes from its segments. The source stack is now three 0.3 by 10 um segments and the cascode a
+stack of 10 and 5 um at 0.15 um. On the extracted core at ss_cold, 0 C and 1.08 V the stacks read @@G_SRC@@ and
+@@G_CAS@@ per volt, while their drain-end segments alone read @@G_SRC_D@@ and @@G_CAS_D@@ (@@RUN@@).
