@@ -2,7 +2,7 @@
 .subckt spf_unit vdd vbp vcp d
 * source stack, 0.3 by 30 um in all
 * Three 0.3 um segments rather than 0.15 um ones, because the kit draws a 4 nm width error for every
-* instance; the one-unit Monte Carlo reads about 1% here against 2.5% for two 0.15 um segments.
+* instance; the one-unit Monte Carlo reads 1.1 to 1.3% here against 2.5% for two 0.15 um segments.
 xs1 n1 vbp vdd vdd sg13_lv_pmos w=0.3u l=10u
 xs2 n2 vbp n1 vdd sg13_lv_pmos w=0.3u l=10u
 xs3 n3 vbp n2 vdd sg13_lv_pmos w=0.3u l=10u

@@ -5,7 +5,7 @@ spenfire integrates weighted input events on a membrane capacitor and fires a sp
 charge reaches its threshold. Each of the eight synapses holds a 4-bit weight. An event on synapse k, sampled
 on a rising clock edge, steers w_k x 20 nA onto the membrane for exactly one 1 MHz period, so it delivers
 w_k x 20 fC. The comparator fires when the membrane passes vref (0.4 V), the pulse generator issues a spike of
-about @@SPIKE@@ us and holds the membrane at vrst (0.1 V) for about @@HOLD@@ us, and integration then starts again. Charge
+about 0.7 us and holds the membrane at vrst (0.1 V) for about 2 us, and integration then starts again. Charge
 that arrives during the hold is lost. A programmable leak drains the membrane toward vrst.
 
 The charge that fires one spike is set by the membrane capacitance, which a 4-bit trim adjusts in steps of
@@ -95,15 +95,100 @@ comes late in one trial cannot hold the membrane into the next delivery.
 
 rst_n must stay low for at least 50 us after vdd and ibias are up. The gate lines of the weight mirror carry
 several picofarads and settle slowly, and the no-input current in vrst takes about as long (it is still 35%
-high 25 us after a 5 us supply ramp). The startup row measures synapse 0's full-scale current after that ramp
-and finds it within 0.3% after @@STARTUP@@ us. The trim deck releases rst_n at 20 us, earlier than this
+high 25 us after a 5 us supply ramp). The startup bench measures synapse 0's full-scale current after that ramp.
+On the schematic it was within 0.3% after 14.1 us at tt, 14.2 us at ss_cold and 13.2 us at ff_hot (run of
+``.ci/run`` on commit 6df2394), and on the extracted core it has no value yet (see Open items). The trim deck releases rst_n at 20 us, earlier than this
 requirement, so its search runs on a less settled bias than a chip will see, and it measures the charge only
 after 74 us.
+
+The spike output is high for about 20 us after the supply comes up, while the pulse generator's timing
+capacitors charge for the first time (trim deck at tt, in the plot below). The logic is in reset then and
+ignores it, and a user of spike should ignore it until ready rises.
 
 Performance
 -----------
 
-@@PERF@@
+Figures from the run of ``.ci/run`` on a clean clone of commit 5de7d6d. Every figure that involves spf_core
+comes from its extracted layout, with the other blocks as schematics. The error of the charge per spike is
+against the nominal 1.184 pC, and the worst of 6 fixed-seed mismatch samples is given beside the nominal run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Charge per spike after trim, nominal (pC)
+     -
+     - 1.180
+     - 1.187
+     - 1.188
+   * - Error after trim, nominal and worst sample (%)
+     - 3
+     - 0.35, 1.56
+     - 0.25, 1.82
+     - 0.35, 2.34
+   * - Error before trim at code 8, worst sample (%)
+     - reported
+     - 3.77
+     - 13.5
+     - 8.1
+   * - Trim code, nominal
+     -
+     - 7
+     - 4
+     - 11
+   * - DAC INL, worst of 16 samples (LSB)
+     - 0.5
+     - 0.050
+     - 0.053
+     - 0.060
+   * - gm/ID of weight stacks, worst of 0 and 70 C, 1.08 and 1.32 V (1/V)
+     - 12
+     - 10.43
+     - 10.31
+     - 10.41
+   * - DAC stacks above saturation, worst of the same (mV)
+     - 50
+     - 69.8
+     - 69.2
+     - 56.6
+   * - Charge drift 0 to 70 C at 1.2 V, code held from 27 C (%)
+     - 5
+     - 0.14
+     - 0.15
+     - 0.47
+   * - Static supply current (uA)
+     - 8
+     - 4.22
+     -
+     -
+   * - Comparator input noise, estimate from .noise, schematic (uV rms)
+     - 300
+     - 234
+     - 203
+     - 267
+   * - Spikes on the 100-event pattern at a loaded code 8
+     -
+     - 11
+     - 11
+     - 11
+
+The start-up settling of synapse 0 has no value on the extracted core yet (see Open items). The drift bench
+runs each corner's process at 1.2 V and 0, 27 and 70 C. Its charges at tt are 1.1782, 1.1799 and 1.1795 pC.
+
+.. image:: img/membrane_tt.png
+
+The membrane at tt during the search and then with synapse 0 held at code 2, from the ``trim`` deck of the same
+run. The three events on synapse 1 that bring each first spike early show as steps. The spike and ready traces
+are scaled.
+
+.. image:: img/dac_tt.png
+
+The synapse 0 DAC at tt on the extracted core, mismatch sample 1 of the ``dac`` deck in the same run. Both plots
+are drawn by ``tools/plot_datasheet.py`` from the data that the benches write.
 
 Weight devices and gm/ID
 ------------------------
@@ -121,7 +206,7 @@ drain-end segment carries the whole current at a fraction of the stack's length,
 and the leak reference use the same unit, and the on steering switches are judged as single devices.
 
 The worst case is ss_cold at 0 C and 1.08 V with every DAC delivering code 15 into a membrane held at 0.42 V.
-There the readback of the extracted core reads:
+There the readback of the extracted core (run of ``.ci/run`` on commit 5de7d6d) reads:
 
 .. list-table::
    :header-rows: 1
@@ -131,26 +216,141 @@ There the readback of the extracted core reads:
      - Segments from the source end (1/V)
      - Drain end above saturation (mV)
    * - DAC source stack
-     - @@G_SRC@@
-     - @@G_SRC_SEG@@
-     - @@M_SRC@@
+     - 9.99
+     - 6.35, 8.21, 15.32
+     - 69.2
    * - DAC cascode stack
-     - @@G_CAS@@
-     - @@G_CAS_SEG@@
-     - @@M_CAS@@
+     - 10.30
+     - 7.39, 15.97
+     - 166.6
    * - on output switch (one device)
-     - @@G_SW@@
+     - 4.96
      -
      -
 
-The master's cascode falls @@M_MASTER@@ mV below its saturation voltage at 70 C and 1.32 V. It sits inside the
-master's diode loop, so the copy moves by @@COPY@@% at most, which the readback prints as the master's copy
-error. This is accepted (see ``doc/failures/master-cascode.rst``).
+The largest stack figure of the whole run is 10.43 per volt (tt, 0 C, 1.08 V). The master's cascode falls 150 mV
+below its saturation voltage at ff_hot, 70 C and 1.32 V. It sits inside the master's diode loop, so the copy
+moves by 0.059% at most there, which the readback prints as the master's copy error. This is accepted (see
+``doc/failures/master-cascode.rst``).
 
 Blocks
 ------
 
-@@BLOCKS@@
+Each figure below is printed by the block's own bench on the schematic without mismatch, from
+``signoff sim signoff/spenfire.toml BENCH --corner tt,ss_cold,ff_hot`` on commit 5de7d6d (bench name in the first
+column). These benches judge no row, so CI does not run them. ``dac_headroom`` probes its devices by their
+schematic paths and runs with ``--schematic``. The four corner crossings are in ``doc/crossings.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Budget
+   * - unit
+     - gm/ID of one 0.15 by 10 um PMOS at 20 nA, 0 C (1/V)
+     - 12.41
+     - 12.25
+     - 12.43
+     - printed only
+   * - unit_montecarlo
+     - unit current and its sigma, fixed seeds (nA, %)
+     - 19.91, 1.24
+     - 19.98, 1.33
+     - 19.80, 1.12
+     - about 1.06%
+   * - stack_known_answer
+     - two 10 um segments against one 20 um device at 0 C, and without gmb (%)
+     - 0.30, 2.78
+     - 0.33, 2.79
+     - 0.26, 2.81
+     - 2
+   * - mirror_step
+     - full scale (nA), overshoot up and down (%)
+     - 298.8, 0.000, 0.007
+     - 299.6, 0.003, 0.003
+     - 296.9, 0.000, 0.002
+     - no ringing
+   * - mirror_step
+     - settling to 1% after a step of the bench current, up and down (us)
+     - 21.5, 22.1
+     - 20.3, 20.9
+     - 21.9, 22.6
+     -
+   * - dac_headroom
+     - source stack and cascode above saturation, code 15 into 0.42 V (mV)
+     - 97.7, 232.9
+     - 69.8, 164.8
+     - 135.1, 270.4
+     - 50
+   * - dac_headroom
+     - drop across the MSB output switch (mV)
+     - 3.3
+     - 6.6
+     - 2.7
+     - 30
+   * - cmp_delay
+     - delay on a 10 mV/us ramp after 20 us at rest (ns)
+     - 64.8
+     - 68.1
+     - 63.4
+     - 80
+   * - cmp_delay
+     - hysteresis on the ramps (mV)
+     - 4.35
+     - 4.09
+     - 8.70
+     - 2 to 10
+   * - cmp_delay
+     - supply current at rest, and its bias copy (uA, nA)
+     - 1.44, 99.9
+     - 1.41, 100.1
+     - 1.51, 99.8
+     - 2.0, 100
+   * - integ
+     - capacitance at code 0 and 15 (pF)
+     - 3.20, 4.80
+     - 3.51, 5.27
+     - 2.90, 4.34
+     - 3.2 to 4.8 nominal
+   * - integ
+     - reset switch (kOhm)
+     - 0.82
+     - 1.63
+     - 0.55
+     - 2
+   * - integ
+     - hold drop with 2.4 uA into the membrane (mV)
+     - 0.94
+     - 1.29
+     - 0.85
+     -
+   * - integ
+     - leak a unit at 0 C and 70 C (nA)
+     - 0.52, 0.53
+     - 0.50, 0.51
+     - 0.53, 0.55
+     - 0.5
+   * - integ
+     - leak with every bit off (pA)
+     - 0.015
+     - 0.001
+     - 0.77
+     - 1
+   * - pulse
+     - spike width, membrane hold and bias copy (us, us, nA)
+     - 0.71, 2.04, 20.0
+     - 0.71, 2.09, 20.0
+     - 0.72, 2.00, 20.0
+     - 0.2 to 1, 1.2 to 3
+
+The unit sigma reads 1.12 to 1.33% against the 1.06% that the plan expected. The trimmed charge holds within
+its limit with it (worst sample 2.34%). The master's diode loop settles without ringing, in about
+21 us to 1%. The comparator and the pulse generator take their bias through cascoded NMOS copies, which deliver
+within 0.2% of the 100 nA and 20 nA they are meant to.
 
 Layout
 ------
@@ -170,19 +370,19 @@ pulse generator are not drawn yet.
      - Value
      - Source
    * - Area
-     - @@AREA@@ um2
-     - ``signoff/spf_core.toml``, @@RUN@@
+     - 18,029 um2
+     - ``signoff/spf_core.toml``, run of ``.ci/run`` on commit 5de7d6d
    * - DRC and LVS
      - clean, netlists match
      - the same run
    * - DAC INL on the extracted core, worst of 16 samples (tt, ss_cold, ff_hot)
-     - @@CORE_INL@@ LSB (limit 0.5)
+     - 0.050, 0.053, 0.060 LSB (limit 0.5)
      - the same run
    * - LU.b, largest distance from an N+ area outside a well to a substrate tie
-     - @@LUB@@ um (rule 20, margin @@LUB_M@@ um)
+     - 0.975 um (rule 20, margin 19.025 um)
      - ``python3 tools/rule_margins.py build/gds/spf_core.gds``
    * - Space beside a wide line, worst margin over Metal1 to TopMetal2
-     - @@WIDE_M@@ um (Metal1, rule 0.22 um beside lines wider than 0.3 um)
+     - 0.460 um (Metal1, 0.680 um against 0.22 um beside lines wider than 0.3 um)
      - the same script
 
 .. image:: img/spf_core_layout.png

@@ -16,3 +16,8 @@ scale of 299.3 nA at ff, 70 C, against 299.8 nA at 0 C, a shift of 0.2%. The des
 holds every DAC stack at least 98 mV above saturation at every corner and temperature. The readback prints the
 master's cascode margin as ``master_cascode_margin_mv`` apart from the DAC margins, and the gap stays open
 until the master is given more Vsg than the DAC units without spoiling their match.
+
+With the three-segment unit and the extracted core, the readback puts the master's cascode 36.6 mV above its
+saturation voltage at tt, 0 C and 1.08 V, but 1.2 mV below at ss_cold, 70 C and 1.08 V and 150 mV below at
+ff_hot, 70 C and 1.32 V. The master's copy error stays at 0.059% or less in every case, and every DAC stack
+stays at least 56.6 mV above saturation (run of ``.ci/run`` on commit 5de7d6d).

@@ -14,5 +14,5 @@ narrowest width, or a larger unit current.
 Fix: the weight device is the whole stack, whose segments share one gate and one n-well and conduct as one
 transistor of the total length. Its gm/ID is dI/dVg of the stack with its outer terminals held, which the
 readback computes from its segments. The source stack is now three 0.3 by 10 um segments and the cascode a
-stack of 10 and 5 um at 0.15 um. On the extracted core at ss_cold, 0 C and 1.08 V the stacks read @@G_SRC@@ and
-@@G_CAS@@ per volt, while their drain-end segments alone read @@G_SRC_D@@ and @@G_CAS_D@@ (@@RUN@@).
+stack of 10 and 5 um at 0.15 um. On the extracted core at ss_cold, 0 C and 1.08 V the stacks read 9.99 and
+10.30 per volt, while their drain-end segments alone read 15.32 and 15.97 (run of ``.ci/run`` on commit 5de7d6d).
