@@ -5,7 +5,8 @@ Every block bench was run once on the schematic, without mismatch, at four cross
 ranges that the locked corners leave out: ss_typ (ss, 0 C, 1.08 V, typical passives), ff_low (ff, 70 C, 1.08 V,
 passives bcs), ss_bcs (ss, 0 C, 1.08 V, passives bcs) and ff_wcs (ff, 70 C, 1.32 V, passives wcs). The crossings
 are defined as corners in ``signoff/crossings.toml`` with vref at 0.4 V, vrst at 0.1 V and ibias at 200 nA, and
-each run was started with ``signoff sim signoff/crossings.toml BENCH --corner CROSSING``. The unit bench and the
+each run was started with ``signoff sim signoff/crossings.toml BENCH --corner CROSSING`` on the working tree
+of commit 61b511a. The cells and block benches of later commits differ from it only in comments. The unit bench and the
 leak-per-unit figures of the integrator set their own temperatures of 0 and 70 C, so only the process moves them.
 
 .. list-table::
