@@ -5,7 +5,7 @@ The wide-line script flagged a space the rule does not cover
 of a device and its own guard ring, in twelve places along the bias strip.
 
 Cause: the script took a whole polygon edge as wide whenever its midpoint lay on a wide part. The guard ring is
-0.16 um wide, but where the 0.6 um tie strap to the vss rail joins it the merged metal is wide for 0.6 um. The
+0.16 um wide, but where a 0.6 um tie strap to a supply rail joins it the merged metal is wide for 0.6 um. The
 script then measured the 0.185 um space along the full 11 um of the ring, although the wide part faces the gate
 bar for only 0.6 um, below the 1 um run of the rule.
 
