@@ -16,10 +16,7 @@ crstn rst_n 0 10f
 * ready without a search
 xload trim_load pin level={vdd}
 .param loadcode = 8
-xti3 trim_in3 pin level={vdd*floor(loadcode/8)}
-xti2 trim_in2 pin level={vdd*(floor(loadcode/4) - 2*floor(loadcode/8))}
-xti1 trim_in1 pin level={vdd*(floor(loadcode/2) - 2*floor(loadcode/4))}
-xti0 trim_in0 pin level={vdd*(loadcode - 2*floor(loadcode/2))}
+xti trim_in3 trim_in2 trim_in1 trim_in0 trim_pins code={loadcode}
 
 * leak off, as in the trim deck's charge measurement
 xl2 leak2 pin level=0
@@ -50,7 +47,7 @@ xwk w1_3 w1_2 w1_1 w1_0 w2_3 w2_2 w2_1 w2_0 w3_3 w3_2 w3_1 w3_0 w4_3 w4_2 w4_1 w
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(ready) v(spike) v(xn.rst) v(trim3) v(trim2) v(trim1) v(trim0) vvrst#branch
-.tran 10n 112u 0 20n uic
+.tran 10n 112u 0 100n uic
 .control
 run
 * the supply ramps from zero, so logic levels are read against its final value

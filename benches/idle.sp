@@ -11,10 +11,7 @@ vrstn rstn_src 0 pwl(0 0 20.25u 0 20.252u {vdd})
 rrstn rstn_src rst_n 1k
 crstn rst_n 0 10f
 xload trim_load pin level={vdd}
-xti3 trim_in3 pin level={vdd}
-xti2 trim_in2 pin level=0
-xti1 trim_in1 pin level=0
-xti0 trim_in0 pin level=0
+xti trim_in3 trim_in2 trim_in1 trim_in0 trim_pins code=8
 xl2 leak2 pin level=0
 xl1 leak1 pin level=0
 xl0 leak0 pin level=0
@@ -36,7 +33,7 @@ xwk w1_3 w1_2 w1_1 w1_0 w2_3 w2_2 w2_1 w2_0 w3_3 w3_2 w3_1 w3_0 w4_3 w4_2 w4_1 w
 + w5_3 w5_2 w5_1 w5_0 w6_3 w6_2 w6_1 w6_0 w7_3 w7_2 w7_1 w7_0 weights level={vdd}
 
 .option method=gear reltol=1e-4
-.tran 10n 70u 0 20n uic
+.tran 10n 70u 0 100n uic
 .control
 run
 * the clock keeps running, so average over whole cycles once ready

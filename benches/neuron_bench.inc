@@ -9,7 +9,8 @@
 
 * Tighter voltage and charge tolerances than the defaults. Without them select and spike edges stopped
 * the transient with a timestep too small at several corners and samples once spf_core was extracted.
-* The decks also keep the maximum step at 20 ns.
+* The decks set a maximum step of 100 ns; with the clock above, a trim run at tt read the same charges with
+* it as with 20 ns, within 0.005%.
 .option vntol=1e-7 chgtol=1e-15
 
 * bench references through 1 kOhm
@@ -24,6 +25,14 @@ vsrc src 0 {level}
 rsrc src out 1k
 cload out 0 10f
 .ends pin
+
+* a code on trim_in3 to trim_in0, most significant bit first
+.subckt trim_pins in3 in2 in1 in0 code=0
+x3 in3 pin level={vdd*floor(code/8)}
+x2 in2 pin level={vdd*(floor(code/4) - 2*floor(code/8))}
+x1 in1 pin level={vdd*(floor(code/2) - 2*floor(code/4))}
+x0 in0 pin level={vdd*(code - 2*floor(code/2))}
+.ends trim_pins
 
 * one level on the weights of synapses 1 to 7
 .subckt weights w1_3 w1_2 w1_1 w1_0 w2_3 w2_2 w2_1 w2_0 w3_3 w3_2 w3_1 w3_0 w4_3 w4_2 w4_1 w4_0
@@ -59,8 +68,12 @@ r71 src w7_1 1k
 r70 src w7_0 1k
 .ends weights
 
-* 1 MHz clock, rising edges on the whole microsecond
-vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 0.498u 1u)
+* 1 MHz clock for the logic, which uses its rising edges only. Each rising edge crosses vdd/2 at a corner of
+* the waveform, 0.07 ns before the whole microsecond, so the solver lands on the crossing and the logic sees the
+* edge 1 ns later through its bridge. The ramps around that corner take 40 and 200 ns and the fall takes
+* 760 ns. A pulse with 2 ns edges put two breakpoints 2 ns apart at every edge, after which ngspice cuts its
+* step to a tenth of the gap, and those edges made about 40% of a trim run's time points.
+vclk clk_src 0 pwl(0 0 0.96u 0 1u {vdd/2+1m} 1.2u {vdd} 1.96u 0) r=0.96u
 rclk clk_src clk 1k
 cclk clk 0 10f
 

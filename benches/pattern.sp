@@ -15,14 +15,11 @@ crstn rst_n 0 10f
 * the model at the code the transistors run. The trim deck runs the search at every corner.
 xload trim_load pin level={vdd}
 .param loadcode = 8
-xti3 trim_in3 pin level={vdd*floor(loadcode/8)}
-xti2 trim_in2 pin level={vdd*(floor(loadcode/4) - 2*floor(loadcode/8))}
-xti1 trim_in1 pin level={vdd*(floor(loadcode/2) - 2*floor(loadcode/4))}
-xti0 trim_in0 pin level={vdd*(loadcode - 2*floor(loadcode/2))}
+xti trim_in3 trim_in2 trim_in1 trim_in0 trim_pins code={loadcode}
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(spike) v(ready) v(mem) v(trim3) v(trim2) v(trim1) v(trim0)
-.tran 10n 179u 0 20n uic
+.tran 10n 179u 0 100n uic
 .control
 run
 * the supply ramps from zero, so logic levels are read against its final value

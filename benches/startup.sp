@@ -1,4 +1,5 @@
 * Start-up from a supply ramp, synapse 0 full scale settling
+* The probe names the schematic's dump load; tools/startup.py swaps in the device it finds by its nets.
 .include benches/neuron_bench.inc
 
 * Both the supply and the bias current come up over 5 us. While rst_n is low the logic
@@ -8,10 +9,7 @@ ibias ibias 0 pwl(0 0 5u {ibias})
 rbias ibias 0 1g
 vrstn rst_n 0 0
 xload trim_load pin level=0
-xti3 trim_in3 pin level=0
-xti2 trim_in2 pin level=0
-xti1 trim_in1 pin level=0
-xti0 trim_in0 pin level=0
+xti trim_in3 trim_in2 trim_in1 trim_in0 trim_pins code=0
 xl2 leak2 pin level=0
 xl1 leak1 pin level=0
 xl0 leak0 pin level=0
@@ -35,7 +33,7 @@ xwk w1_3 w1_2 w1_1 w1_0 w2_3 w2_2 w2_1 w2_0 w3_3 w3_2 w3_1 w3_0 w4_3 w4_2 w4_1 w
 .tran 20n 100u 0 200n uic
 .control
 run
-let ifs = @n.xn.xcore.xdac0.xdump.nsg13_lv_nmos[ids]
+let ifs = abs(@n.xn.xcore.xdac0.xdump.nsg13_lv_nmos[ids])
 let ifinal = ifs[length(ifs) - 1]
 let error = abs(ifs/ifinal - 1)
 meas tran t_settle when error=0.003 cross=last

@@ -2,9 +2,11 @@
 .include benches/neuron_bench.inc
 * The supply and the bias current come up over 5 us and the run starts from that ramp (uic),
 * as a chip does, so no operating point is solved. rst_n is released at 20 us, earlier than the
-* 50 us the datasheet asks, so the search runs on a less settled bias than a chip will see.
-* Synapse 0's full scale is within 0.3% by 14.2 us at every corner (startup bench), and the
-* charge is measured after 74 us, once the no-input current in vrst has settled.
+* 50 us the datasheet asks, so the search runs on a less settled bias than a chip will see:
+* synapse 0's full scale comes within 0.3% of its final value only 42 to 47 us after the ramp
+* (startup bench, where it overshoots by up to 61%), so the first two trials run on a current
+* that is still far from its final value. The charge is measured after
+* 74 us, once the no-input current in vrst has settled.
 vvdd vdd 0 pwl(0 0 5u {vdd})
 * bias sink with a finite output resistance
 ibias ibias 0 pwl(0 0 5u {ibias})
@@ -18,10 +20,7 @@ vload load_src 0 pwl(0 0 121u 0 121.002u {vdd})
 rload load_src trim_load 1k
 cload trim_load 0 10f
 .param loadcode = 8
-xti3 trim_in3 pin level={vdd*floor(loadcode/8)}
-xti2 trim_in2 pin level={vdd*(floor(loadcode/4) - 2*floor(loadcode/8))}
-xti1 trim_in1 pin level={vdd*(floor(loadcode/2) - 2*floor(loadcode/4))}
-xti0 trim_in0 pin level={vdd*(loadcode - 2*floor(loadcode/2))}
+xti trim_in3 trim_in2 trim_in1 trim_in0 trim_pins code={loadcode}
 
 * leak pins at 7 through the search, off for the charge measurement
 vleak leak_src 0 pwl(0 {vdd} 70u {vdd} 70.002u 0)
@@ -56,7 +55,7 @@ xwk w1_3 w1_2 w1_1 w1_0 w2_3 w2_2 w2_1 w2_0 w3_3 w3_2 w3_1 w3_0 w4_3 w4_2 w4_1 w
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(ready) v(mem) v(vrst) v(spike) v(xn.rst) v(trim3) v(trim2) v(trim1) v(trim0) vvrst#branch
-.tran 10n 183u 0 20n uic
+.tran 10n 183u 0 100n uic
 .control
 run
 wrdata membrane.txt v(mem) v(spike) v(ready)

@@ -34,7 +34,7 @@ def membrane(runs, out):
 
 
 def dac(runs, out):
-    _, (current,) = columns(runs / "dac/tt_sample_1/dac_transfer.txt", 1)
+    _, (current, _) = columns(runs / "dac/tt_sample_1/dac_transfer.txt", 2)
     if current.size != 32:
         raise ValueError("dac transfer must hold 16 codes at two output voltages")
     codes = np.arange(16)
