@@ -47,7 +47,7 @@ xwk w1_3 w1_2 w1_1 w1_0 w2_3 w2_2 w2_1 w2_0 w3_3 w3_2 w3_1 w3_0 w4_3 w4_2 w4_1 w
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(ready) v(spike) v(xn.rst) v(trim3) v(trim2) v(trim1) v(trim0) vvrst#branch
-.tran 10n 112u 0 100n uic
+.tran 10n 112u 0 50n uic
 .control
 run
 * the supply ramps from zero, so logic levels are read against its final value

@@ -33,7 +33,7 @@ xwk w1_3 w1_2 w1_1 w1_0 w2_3 w2_2 w2_1 w2_0 w3_3 w3_2 w3_1 w3_0 w4_3 w4_2 w4_1 w
 + w5_3 w5_2 w5_1 w5_0 w6_3 w6_2 w6_1 w6_0 w7_3 w7_2 w7_1 w7_0 weights level={vdd}
 
 .option method=gear reltol=1e-4
-.tran 10n 70u 0 100n uic
+.tran 10n 70u 0 50n uic
 .control
 run
 * the clock keeps running, so average over whole cycles once ready

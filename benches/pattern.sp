@@ -19,7 +19,7 @@ xti trim_in3 trim_in2 trim_in1 trim_in0 trim_pins code={loadcode}
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(spike) v(ready) v(mem) v(trim3) v(trim2) v(trim1) v(trim0)
-.tran 10n 179u 0 100n uic
+.tran 10n 179u 0 50n uic
 .control
 run
 * the supply ramps from zero, so logic levels are read against its final value

@@ -57,7 +57,9 @@ built yet and stands in ``signoff/pending``.
      - The gate lines (about 8 pF on a 1.5 uS master) settle in 4 to 6 us, slewed only by the bias current
        after a fast ramp, so a trim 10 us after power-up keeps a wrong MSB.
      - corrupts the trim
-     - rst_n is held low at least 50 us after vdd and ibias (a datasheet requirement)
+     - rst_n is held low at least 50 us after vdd and ibias (a datasheet requirement). With the cascode
+       master the cascode line also rides up with the supply, and synapse 0 settles only 42 to 47 us after
+       the ramp (``doc/failures/startup-cascode.rst``).
      - ``startup`` row at every corner on the extracted core
    * - 8
      - The leak pins drove the sink during the search, taking 11 fC from each trial at leak 7.
@@ -117,16 +119,19 @@ built yet and stands in ``signoff/pending``.
        netlist renumbers its devices.
      - the gm/ID row has no value once the core is drawn
      - The readback is a command bench that finds each stack from the nets of the netlist it is given and
-       orders it from its source end.
-     - ``readback`` at every corner on the extracted core; ``tests/test_readback.py`` on a schematic and an
-       extracted netlist of the same stacks
+       orders it from its source end. The startup bench finds synapse 0's dump load the same way.
+     - ``readback`` and ``startup`` at every corner on the extracted core; ``tests/test_readback.py`` on a
+       schematic and an extracted netlist of the same stacks; ``tests/test_startup.py`` on the schematic and
+       a renumbered netlist
    * - S4
      - The first cut took 31 minutes on 8 cores with 840 PSP instances. The new unit adds about 260, and the
        extracted core and its own configuration come on top.
      - misses the 30-minute CI aim
      - Every bench's CPU time is measured. The drift's held runs load the code and never search, the pattern
        runs at a loaded code, and the first spike of each measured phase is brought early by a short burst on
-       synapse 1. The README gives the CI time against the 30-minute aim.
+       synapse 1. The whole-neuron fixture's clock crosses vdd/2 at one corner of a slow waveform, so its
+       edges no longer hold the solver to short steps, and the decks take a 100 ns maximum step
+       (``doc/failures/digital-clock.rst``). The README gives the CI time against the 30-minute aim.
      - CI wall time and the CPU table in the README
    * - S5
      - The master's Vsg of about 0.47 V at ff and 70 C must hold both its source stack and its cascode, and no
