@@ -4,7 +4,7 @@
 * as a chip does, so no operating point is solved. rst_n is released at 20 us, earlier than the
 * 50 us the datasheet asks, so the search runs on a less settled bias than a chip will see:
 * synapse 0's full scale comes within 0.3% of its final value only 42 to 47 us after the ramp
-* (startup bench, where it overshoots by up to 61%), so the first two trials run on a current
+* (startup bench, where it overshoots by 61% at tt), so the first two trials run on a current
 * that is still far from its final value. The charge is measured after
 * 74 us, once the no-input current in vrst has settled.
 vvdd vdd 0 pwl(0 0 5u {vdd})

@@ -95,11 +95,14 @@ comes late in one trial cannot hold the membrane into the next delivery.
 
 rst_n must stay low for at least 50 us after vdd and ibias are up. The gate lines of the weight mirror carry
 several picofarads and settle slowly, and the no-input current in vrst takes about as long (it is still 35%
-high 25 us after a 5 us supply ramp). The startup bench measures synapse 0's full-scale current after that ramp.
-On the schematic it was within 0.3% after 14.1 us at tt, 14.2 us at ss_cold and 13.2 us at ff_hot (run of
-``.ci/run`` on commit 6df2394), and on the extracted core it has no value yet (see Open items). The trim deck releases rst_n at 20 us, earlier than this
-requirement, so its search runs on a less settled bias than a chip will see, and it measures the charge only
-after 74 us.
+high 25 us after a 5 us supply ramp). The startup bench measures synapse 0's full-scale current after that
+ramp, on the extracted core: it comes within 0.3% of its final value 45.3 us after the ramp at tt, 46.6 us at
+ss_cold and 41.9 us at ff_hot (run of ``.ci/run`` on commit 8e21114), so the 50 us leaves 3.4 us to spare at
+ss_cold. The wait is long because the cascode line rides up with the supply and turns the master's cascodes
+off, and the master's gate line is then slewed down by the 200 nA bench current alone; when the master starts,
+the full scale overshoots, by 61% at tt, and settles with the gate line's time constant of about 5 us
+(``doc/failures/startup-cascode.rst``). Only a 5 us supply ramp has been simulated. The trim deck releases rst_n at 20 us, earlier than this requirement, so
+its search runs on a less settled bias than a chip will see, and it measures the charge only after 74 us.
 
 The spike output is high for about 20 us after the supply comes up, while the pulse generator's timing
 capacitors charge for the first time (trim deck at tt, in the plot below). The logic is in reset then and

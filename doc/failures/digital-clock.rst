@@ -24,4 +24,5 @@ fall of 760 ns, so ngspice lands on the crossing and has no pair of breakpoints 
 With that clock and a maximum step of 100 ns in place of 20 ns, the same tt run took 386 s and read 1.17985
 and 1.21092 pC. ``signoff sim signoff/spenfire.toml trim --corner ss_cold`` (seven runs) and ``signoff sim
 signoff/spenfire.toml pattern --corner ss_cold`` then finished with no such line; the trim runs read the same
-worst and nominal errors as the CI run on commit 5de7d6d (1.82% and 0.26%).
+worst and nominal errors as the CI run on commit 5de7d6d (1.82% and 0.26%). The 100 ns step later stopped one
+tt sample (``doc/failures/timestep.rst``), and the decks take 50 ns.

@@ -13,7 +13,8 @@ lines ride up with it: on the schematic at tt vcp reaches 1.07 V and vbp 0.98 V 
 With vcp that high the master's cascodes are off, so the only current that pulls vbp down is the 200 nA bench
 sink, against the several picofarads of the gate line. Synapse 0 carries under 1 nA until 12 us. Then the plain
 copy turns on, pulls vcp down, and the full scale overshoots by 48% at 22 us before it settles with the gate
-line's time constant of about 5 us.
+line's time constant of about 5 us. On the extracted core at tt it carries under 1 nA until 16 us and overshoots
+by 61% at 25 us.
 
 Fix: none in the circuit yet. The row is met at every corner with at least 3.4 us to spare, and the datasheet
 asks for 50 us between the supply and the release of rst_n. A start-up device that holds vcp low until the

@@ -77,3 +77,9 @@ orders of magnitude below the smallest current that the benches measure (40 nA o
 charge tolerance costs about 17% more CPU on every whole-neuron run. A stop of this kind in any run leaves its
 row with no value, so it shows in the signoff report and is never read as a pass. The readback keeps its own
 tighter tolerances, since it solves two operating points and runs no transient.
+
+The stop came back once more when the fixture's clock was given slow edges and the decks a 100 ns maximum
+step (``.ci/run`` on commit ade64ad): the second tt mismatch sample of the trim deck stopped at 40.55 us on
+vref, at a spike edge during the search, and every other whole-neuron run of that CI finished. Rerun alone, the
+same sample stopped at the same time, and finished with a maximum step of 20, 50 or 70 ns, with chgtol 1e-16, or
+with the old 2 ns clock edges. The decks now take 50 ns, the fastest of the settings that finished it.
