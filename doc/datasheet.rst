@@ -111,7 +111,7 @@ ignores it, and a user of spike should ignore it until ready rises.
 Performance
 -----------
 
-Figures from the run of ``.ci/run`` on a clean clone of commit 5de7d6d. Every figure that involves spf_core
+Figures from the run of ``.ci/run`` on a clean clone of commit 8e21114. Every figure that involves spf_core
 comes from its extracted layout, with the other blocks as schematics. The error of the charge per spike is
 against the nominal 1.184 pC, and the worst of 6 fixed-seed mismatch samples is given beside the nominal run.
 
@@ -131,7 +131,7 @@ against the nominal 1.184 pC, and the worst of 6 fixed-seed mismatch samples is 
    * - Error after trim, nominal and worst sample (%)
      - 3
      - 0.35, 1.56
-     - 0.25, 1.82
+     - 0.26, 1.82
      - 0.35, 2.34
    * - Error before trim at code 8, worst sample (%)
      - reported
@@ -143,7 +143,12 @@ against the nominal 1.184 pC, and the worst of 6 fixed-seed mismatch samples is 
      - 7
      - 4
      - 11
-   * - DAC INL, worst of 16 samples (LSB)
+   * - DAC INL, worst of 16 samples, synapse 0 and an spf_dac (LSB)
+     - 0.5
+     - 0.050
+     - 0.053
+     - 0.068
+   * - DAC INL, worst of 16 samples, synapse 0 on spf_core alone (LSB)
      - 0.5
      - 0.050
      - 0.053
@@ -161,13 +166,18 @@ against the nominal 1.184 pC, and the worst of 6 fixed-seed mismatch samples is 
    * - Charge drift 0 to 70 C at 1.2 V, code held from 27 C (%)
      - 5
      - 0.14
-     - 0.15
+     - 0.14
      - 0.47
    * - Static supply current (uA)
      - 8
      - 4.22
      -
      -
+   * - Synapse 0 full scale within 0.3% after the supply ramp (us)
+     - 50
+     - 45.3
+     - 46.6
+     - 41.9
    * - Comparator input noise, estimate from .noise, schematic (uV rms)
      - 300
      - 234
@@ -179,8 +189,14 @@ against the nominal 1.184 pC, and the worst of 6 fixed-seed mismatch samples is 
      - 11
      - 11
 
-The start-up settling of synapse 0 has no value on the extracted core yet (see Open items). The drift bench
-runs each corner's process at 1.2 V and 0, 27 and 70 C. Its charges at tt are 1.1782, 1.1799 and 1.1795 pC.
+With 30 fixed-seed samples at tt (``make trim-mc30`` on commit 638b3ae, outside CI, extracted core) every
+trimmed charge is within 3%: the worst reads 2.97% low, and the 30 charges spread by 1.08% (one standard
+deviation) around 1.1803 pC. The limit is thus about 2.5 standard deviations from the mean, so a large
+population would hold a few neurons outside it.
+
+The drift bench runs each corner's process at 1.2 V and 0, 27 and 70 C. Its charges at tt are 1.1783, 1.1799
+and 1.1796 pC. The DAC INL row reads synapse 0's DAC in the extracted core and one spf_dac schematic, as
+synapses 1 to 7 have it, on the same gate lines.
 
 .. image:: img/membrane_tt.png
 
@@ -400,3 +416,7 @@ place-and-route of the logic are not built yet, so the pattern count is printed 
 and those rows stand in ``signoff/pending``. Only spf_core is drawn. The analog top holds 1,186 transistors
 (each m of a kit device counted), 86 more than the 1,100 budgeted, mostly because the three-segment source
 stack adds one device to each of the 132 units of the mirror, the DACs, the reference and the leak.
+
+Synapse 0's start-up takes 46.6 us at ss_cold against the limit of 50 us, because the master waits for the
+bench current to slew its gate line. A start-up device on the cascode line, which would shorten that wait, is
+not built.

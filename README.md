@@ -32,7 +32,7 @@ use.
 
 ## Results
 
-Figures from the run of `.ci/run` on a clean clone of commit 5de7d6d (8 cores). Every row that includes
+Figures from the run of `.ci/run` on a clean clone of commit 8e21114 (8 cores). Every row that includes
 spf_core simulates its extracted layout, and the integrator, the comparator, the pulse generator and synapses 1
 to 7 are schematics. The mismatch rows add fixed-seed samples to the nominal run (6 for the trimmed charge, 16
 for the INL), and each figure is the worst of its runs at that corner. The drift bench sets 1.2 V and its own
@@ -40,25 +40,29 @@ temperatures at each corner's process.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| Charge per spike after trim, nominal (function_typical, function_corners) | 3% | 0.35% | 0.25% | 0.35% | met |
+| Charge per spike after trim, nominal (function_typical, function_corners) | 3% | 0.35% | 0.26% | 0.35% | met |
 | Charge per spike after trim, worst of 6 samples (qspike_trimmed) | 3% | 1.56% | 1.82% | 2.34% | met |
 | Charge per spike before trim, code 8, worst of 6 samples (qspike_untrimmed) | reported | 3.77% | 13.5% | 8.1% | stretch |
 | Trim code found, nominal | | 7 | 4 | 11 | |
-| DAC INL, worst of 16 samples (dac_inl, and core_dac_inl on spf_core alone) | 0.5 LSB | 0.050 | 0.053 | 0.060 | met |
+| DAC INL, worst of 16 samples, synapse 0 and an spf_dac (dac_inl) | 0.5 LSB | 0.050 | 0.053 | 0.068 | met |
+| DAC INL, worst of 16 samples, synapse 0 on spf_core alone (core_dac_inl) | 0.5 LSB | 0.050 | 0.053 | 0.060 | met |
 | gm/ID of weight stacks, worst of 0 and 70 C, 1.08 and 1.32 V (weight_gmid) | 12 /V | 10.43 | 10.31 | 10.41 | met |
 | DAC stacks above saturation, worst of the same (readback) | 50 mV | 69.8 | 69.2 | 56.6 | |
-| Charge drift 0 to 70 C at 1.2 V (qspike_drift) | 5% | 0.14% | 0.15% | 0.47% | met |
+| Charge drift 0 to 70 C at 1.2 V (qspike_drift) | 5% | 0.14% | 0.14% | 0.47% | met |
 | Static supply current (idle_current) | 8 uA | 4.22 uA | | | met |
-| Start-up settling of synapse 0 (startup) | 50 us | no value | no value | no value | open |
+| Start-up settling of synapse 0 within 0.3% (startup) | 50 us | 45.3 us | 46.6 us | 41.9 us | met |
 | Comparator noise, estimate from .noise, schematic (comparator_noise) | 300 uV | 234 uV | 203 uV | 267 uV | stretch, met |
 | Spikes on the 100-event pattern at a loaded code 8 | | 11 | 11 | 11 | model pending |
 
-The startup deck reads synapse 0's full-scale current from the dump device by its schematic path, which the
-extracted core renumbers, so the row has no value until the deck finds that device by its nets. On the
-schematic it read 14.1, 14.2 and 13.2 us. The planted fault of the DAC schematic is no longer seen by any row,
-because synapse 0's DAC is now simulated from the layout, and it stands in `signoff/pending` as a listed miss.
-The drawn core has its own layout fault, which the LVS of `signoff/spf_core.toml` catches. Every part not built
-yet (the model, the population run, the logic bench and the flow run) stands in `signoff/pending` too.
+The startup bench (`tools/startup.py`) finds synapse 0's dump load by its nets in the netlist it is given, as
+the readback finds its stacks, and runs `benches/startup.sp` with that device's current. The start-up takes
+most of the 50 us because the cascode line rides up with the supply and the master waits for the bench current
+to slew its gate line (`doc/failures/startup-cascode.rst`); the margin is 3.4 us at ss_cold. The dac bench of
+`signoff/spenfire.toml` (`benches/dac_synapses.sp`) reads synapse 0's DAC in the extracted core and one spf_dac
+schematic, as synapses 1 to 7 have it, and takes the worse INL of the two, so the planted fault in the spf_dac
+schematic is caught (`doc/failures/dac-coverage.rst`). The drawn core has its own layout fault, which the LVS
+of `signoff/spf_core.toml` catches. Every part not built yet (the model, the population run, the logic bench
+and the flow run) stands in `signoff/pending`.
 
 ### Schematic against extracted core
 
@@ -73,13 +77,21 @@ At tt without mismatch (`signoff sim signoff/spenfire.toml BENCH --corner tt --s
 | Trimmed charge error (%) | 1.02 | 0.35 |
 
 The extracted core adds the wiring of synapse 0's output to the membrane, so the search settles one code
-lower. The extracted figures are those of the CI run.
+lower. The extracted figures are those of the CI run on 5de7d6d. The CI run on 8e21114, with the whole-neuron
+fixture's later clock and maximum step, reads 1.17986 pC at code 7 on the extracted core.
 
 ### Trimmed charge with 30 samples
 
-`make trim-mc30` runs the trim deck with 30 fixed-seed mismatch samples at tt. Its command was started on
-commit 5de7d6d and stopped before any sample finished, so that it would not share the machine with the CI run.
-No result is recorded yet.
+`make trim-mc30` runs the trim deck with 30 fixed-seed mismatch samples at tt outside CI. On commit 638b3ae
+(extracted core, the other blocks as schematics; 28 minutes on 8 cores) every sample met the 3% limit. The
+worst, sample 10, read 1.1489 pC, 2.97% under the nominal 1.184 pC, with 0.03% to spare. The 30 charges average
+1.1803 pC with a standard deviation of 1.08%; 28 samples trimmed to code 7 and two to code 6; two of the 30
+lie beyond 1.6% (2.01 and 2.97%). The nominal run read 1.1799 pC (0.35%). Before the trim, at code 8, the
+worst sample was 5.1% off. With a spread of 1.08% around a mean 0.3% under nominal, the 3% limit sits about 2.5
+standard deviations from the mean on the low side, so a larger population than 30 would be expected to hold a
+few neurons outside it. By the trim's arithmetic the search removes the capacitor's spread but not synapse 0's
+own full-scale error, against which it trims, and it leaves up to one step of the trim code; the run does not
+break the spread down by cause.
 
 ## Running it
 
@@ -99,35 +111,38 @@ the four corner crossings of `signoff/crossings.toml` (results in `doc/crossings
 
 ## CI time
 
-On this machine's 8 cores, `.ci/run` on a clean clone of commit 03c7da1 took 2946 s (49 minutes), with nothing
-else running. That is over the aim of 30 minutes and over the ceiling of 45. Commit 5de7d6d adds only two rows
-to `signoff/pending`, so it runs the same simulations. Its run took 3357 s and passed, but a separate job
-of eight trim runs shared the machine with its first 14 minutes.
+On this machine's 8 cores, `.ci/run` on a clean clone of commit 8e21114 took 2631 s (43.9 minutes), with
+nothing else running. That is under the ceiling of 45 minutes and over the aim of 30. The run on commit
+03c7da1, with the same rows, took 2946 s.
 
-The table gives one run of each bench from the 5de7d6d run, read as the wall time of a simulation on its own
-core (runs that started while the other job was running are left out of the median). The drift bench runs
-its two held runs at once, so it takes two cores for part of its time.
+The table gives the wall time of one run of each bench in the 8e21114 run, each simulation on its own core.
+The drift bench runs its two held runs at once, so it takes two cores for part of its time.
 
-| Bench | Runs | Seconds a run (median) | Runs in the median |
-|---|---|---|---|
-| trim | 21 | 553 | 13 |
-| pattern | 3 | 1064 | 3 |
-| drift (command, wall time) | 3 | 962 | 3 |
-| idle | 1 | 156 | 1 |
-| startup | 3 | 124 | 3 |
-| dac | 48 | 18 | 48 |
-| dac in `signoff/spf_core.toml` | 48 | 22 | 48 |
-| readback (command) | 12 | 9 | 12 |
-| cmpnoise | 3 | 3 | 3 |
+| Bench | Runs | Seconds a run (median) |
+|---|---|---|
+| trim | 21 | 459 |
+| pattern | 3 | 1045 |
+| drift (command, wall time) | 3 | 700 |
+| idle | 1 | 92 |
+| startup (command) | 3 | 100 |
+| dac (two DACs) | 48 | 31 |
+| dac in `signoff/spf_core.toml` | 48 | 22 |
+| dac with the planted spf_dac fault | 48 | 26 |
+| readback (command) | 12 | 10 |
+| cmpnoise | 3 | 3 |
 
-The trim deck dominates. signoff takes the rows in their locked order, so the three pattern runs, the three
-drift runs and the three nominal trim runs come after all eighteen trim samples and finish on few cores. The
-cuts so far are: the drift's held runs load their code and never search, the pattern runs at a loaded code, a
-burst of three events brings the first spike of each measured phase early, and the trim deck's second phase
-reuses the first phase's no-input current. The charge tolerance that the extracted core needed
-(`doc/failures/timestep.rst`) costs about 17% on every whole-neuron run. The planted faults rerun the dac bench at every
-corner and sample (about 2 minutes each configuration), and the layout, extraction, LVS and DRC of spf_core take
-about a minute.
+The trim deck dominates. signoff takes the rows in their locked order, so the eighteen trim samples run first,
+then the dac and readback runs, then the drift and pattern runs, and the three nominal trim runs of the
+function rows come last: the last of them started 1843 s into the 2283 s of the spec checks. The cuts that
+weaken no check are: the drift's held runs load their code and never search, the pattern runs at a loaded
+code, a burst of three events brings the first spike of each measured phase early, and the trim deck's second
+phase reuses the first phase's no-input current. The whole-neuron fixture's clock now crosses vdd/2 at one
+corner of a slow waveform instead of on 2 ns edges, and the decks take a 50 ns maximum step in place of 20 ns
+(`doc/failures/digital-clock.rst`). With both, a trim run took 459 s against 553 s in the CI run on 5de7d6d,
+and the nominal tt run read 1.17986 pC against 1.1799 pC. A 100 ns step would save more, but it stopped one
+trim sample (`doc/failures/timestep.rst`). The charge tolerance that the extracted core needed costs about 17% on every
+whole-neuron run. The planted faults rerun the dac bench at every corner and sample (190 s), and spf_core's
+layout, extraction, LVS, DRC and its own dac rows take about 3 minutes.
 
 ## Tools
 
