@@ -113,7 +113,8 @@ built yet and stands in ``signoff/pending``.
      - breaks the trimmed charge with mismatch
      - Source stack of three 0.3 by 10 um segments, cascode stack of 10 plus 5 um at 0.15 um
      - ``unit_montecarlo`` block bench (fixed seeds, prints the unit sigma); ``qspike_trimmed`` with 6 samples
-       at every corner; ``trim-mc30`` with 30 samples at tt outside CI
+       at every corner; ``trim-mc30`` with 30 samples at tt outside CI (every sample within 3%, the worst
+       2.97%, spread 1.08%; README)
    * - S3
      - Probes written by schematic path find nothing once spf_core is extracted, because the extracted
        netlist renumbers its devices.
