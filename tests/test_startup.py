@@ -19,7 +19,7 @@ def toy(text):
 
 def test_schematic_dump_load_is_found_by_its_nets():
     text = "".join((ROOT / f"cells/{cell}.spice").read_text() for cell in CELLS)
-    device = startup.dump_load(startup.neuron_devices(text, readback.NEURON.read_text()))
+    device = startup.dump_load(startup.neuron_devices(text))
     assert device.path == startup.SCHEMATIC_DEVICE
 
 

@@ -117,6 +117,18 @@ def net_name(net):
     return GROUND if net in ("0", "gnd") else net
 
 
+def neuron_devices(netlist_text, connect):
+    """The subcircuits of a netlist with the neuron's own, its ports, and every MOS device of the neuron
+    placed as xn, each port tied to the net that connect gives it."""
+    subcircuits = read_netlist(netlist_text)
+    read_netlist(NEURON.read_text(), subcircuits)
+    if "spf_neuron" not in subcircuits:
+        raise ValueError(f"{NEURON} defines no spf_neuron")
+    ports = subcircuits["spf_neuron"].ports
+    top = [("xn", [connect(port) for port in ports], "spf_neuron")]
+    return ports, flatten(subcircuits, top)
+
+
 def flatten(subcircuits, elements, prefix="", nets=None, depth=0):
     """Every MOS device below the given elements, with nets named as ngspice names them."""
     if depth > 20:
@@ -560,16 +572,9 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    subcircuits = read_netlist(netlist.read_text())
-    read_netlist(NEURON.read_text(), subcircuits)
-    if "spf_neuron" not in subcircuits:
-        raise ValueError(f"{NEURON} defines no spf_neuron")
-    ports = subcircuits["spf_neuron"].ports
-
     # the deck's own top level, flattened through the neuron
+    ports, devices = neuron_devices(netlist.read_text(), neuron_connection)
     top_nets = {SUPPLY, GROUND, *map(neuron_connection, ports)}
-    top = [("xn", [neuron_connection(port) for port in ports], "spf_neuron")]
-    devices = flatten(subcircuits, top)
     weights = weight_devices(devices, top_nets)
     probed = [device for stacks in weights.roles.values() for stack in stacks for device in stack.segments]
     probed += weights.switches

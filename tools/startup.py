@@ -39,15 +39,10 @@ def dump_load(devices):
     return found[0]
 
 
-def neuron_devices(netlist_text, neuron_text):
+def neuron_devices(netlist_text):
     """Every MOS device of the neuron, placed as xn with the fixture's net names."""
-    subcircuits = readback.read_netlist(netlist_text)
-    readback.read_netlist(neuron_text, subcircuits)
-    if "spf_neuron" not in subcircuits:
-        raise ValueError("no spf_neuron in the netlists")
-    ports = subcircuits["spf_neuron"].ports
-    top = [("xn", [TOP_PORTS.get(port, port) for port in ports], "spf_neuron")]
-    return readback.flatten(subcircuits, top)
+    _, devices = readback.neuron_devices(netlist_text, lambda port: TOP_PORTS.get(port, port))
+    return devices
 
 
 def with_probe(body, device):
@@ -62,7 +57,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    device = dump_load(neuron_devices(netlist.read_text(), readback.NEURON.read_text()))
+    device = dump_load(neuron_devices(netlist.read_text()))
     print(f"dump load of synapse 0: {device.path}")
 
     title, body = DECK.read_text().split("\n", 1)
