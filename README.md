@@ -112,7 +112,8 @@ the four corner crossings of `signoff/crossings.toml` (results in `doc/crossings
 ## CI time
 
 On this machine's 8 cores, `.ci/run` on a clean clone of commit 8e21114 took 2631 s (43.9 minutes), with
-nothing else running. That is under the ceiling of 45 minutes and over the aim of 30. The run on commit
+nothing else running. That is under the ceiling of 45 minutes and over the aim of 30. A second run, on a
+clean clone of commit 1747202, printed the same 664 figures and took 2497 s (41.6 minutes). The run on commit
 03c7da1, with the same rows, took 2946 s.
 
 The table gives the wall time of one run of each bench in the 8e21114 run, each simulation on its own core.
