@@ -1,4 +1,5 @@
 `timescale 1ns / 1ps
+`default_nettype none
 
 // Control logic of the spenfire neuron. After reset it trims the membrane
 // capacitor by a binary search, delivering a fixed reference charge through
@@ -160,3 +161,5 @@ module spf_ctrl #(
   assign leak_en = ready ? leak : '0;
 
 endmodule
+
+`default_nettype wire
