@@ -20,8 +20,8 @@ built yet and stands in ``signoff/pending``.
        synchroniser after that edge and is scored as no fire, so the search settles 1 to 10% low.
      - breaks the trimmed charge and both function rows
      - Decide 4 cycles after delivery ends. The model's search must use the same window.
-     - ``tests/cases/ctrl_tb.sv`` in Icarus through pytest (spikes 0.5 us and 1.8 us after delivery
-       kept); trim deck at every corner; logic bench around the model pending
+     - logic bench (a trip 1.9 us after delivery counts, one at 2.2 us misses); trim deck at every
+       corner
    * - 2
      - Resting 0.3 V below vref at code 2, a slow first stage takes 0.8 to 1.5 us to trip on a 10 mV/us ramp
        and adds 2.6 to 4.9% to the measured charge, which the static trim never sees.
@@ -51,7 +51,7 @@ built yet and stands in ``signoff/pending``.
        fires.
      - uses the whole pattern-count allowance
      - clr held before ready on both the search and the trim_load path (4 cycles, see R1)
-     - trim deck prints the membrane at ready (0.0009 mV above vrst at tt); ``ctrl_tb.sv`` checks clr
+     - trim deck prints the membrane at ready (0.0009 mV above vrst at tt); the logic bench checks clr
        before ready on both paths
    * - 7
      - The gate lines (about 8 pF on a 1.5 uS master) settle in 4 to 6 us, slewed only by the bias current
@@ -86,7 +86,7 @@ built yet and stands in ``signoff/pending``.
      - breaks the trimmed charge in rare draws
      - clr held 4 cycles, longer than the longest refractory time, before every delivery and before ready
        (trials of 12 cycles, 52 cycles in all)
-     - ``ctrl_tb.sv`` checks the 4-cycle clr; a logic-bench case with a late spike and a 3 us hold is pending
+     - logic bench: a trip 3.5 us after delivery with a 3 us hold, in each of the four trials
    * - R2
      - An ``.op`` after a transient is a fresh DC solution with every DAC on its dump side, so output switches
        and the cascode headroom at a 0.42 V membrane were never read.
