@@ -33,9 +33,11 @@ meas tran trim0 find v(trim0) at=$&t_ready
 let trim_code = floor((8*trim3 + 4*trim2 + 2*trim1 + trim0)/vsup + 0.5)
 
 * rising spike edges after ready
-let high = (v(spike) gt half) * (time gt t_ready)
+* Edges are found on the whole run and then kept from ready on. At ss_cold the spike output is still high at
+* ready from the supply ramp, and gating the level by ready first counted that as a spike.
+let high = v(spike) gt half
 let points = length(high)
-let rises = (high[1,points - 1] - high[0,points - 2]) gt 0.5
+let rises = ((high[1,points - 1] - high[0,points - 2]) gt 0.5) * (time[1,points - 1] gt t_ready)
 let spike_count = floor(mean(rises)*(points - 1) + 0.5)
 echo trim_code = $&trim_code
 echo spike_count = $&spike_count

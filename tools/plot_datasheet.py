@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Draw the datasheet's curves from the data that the trim and dac benches write at tt in a signoff run."""
+"""Draw the datasheet's curves from the data and logs that the benches leave in a signoff run."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -54,12 +55,49 @@ def dac(runs, out):
     figure.savefig(out / "dac_tt.png")
 
 
+CORNERS = ("tt", "ss_cold", "ff_hot")
+NOMINAL_PC = 1.2 * (1 - 1 / 75)
+
+
+def printed(log, name):
+    """The value a run printed as 'name = number'."""
+    values = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", Path(log).read_text(), re.M)
+    if len(values) != 1:
+        raise ValueError(f"{log} prints {name} {len(values)} times")
+    return float(values[0])
+
+
+def trimmed_charge(runs, out):
+    figure, axis = plt.subplots(figsize=(7, 3), dpi=100)
+    for place, corner in enumerate(CORNERS):
+        folders = sorted((runs / "trim").glob(f"{corner}_sample_*"))
+        if not folders:
+            raise ValueError(f"no mismatch samples of the trim deck at {corner}")
+        for key, marker, label in (("qspike_pc", "o", "trimmed"), ("qspike_untrimmed_pc", "x", "code 8")):
+            samples = [printed(folder / "run.log", key) for folder in folders]
+            nominal = printed(runs / "trim" / corner / "run.log", key)
+            offset = -0.12 if key == "qspike_pc" else 0.12
+            axis.plot(np.full(len(samples), place + offset), np.array(samples) / NOMINAL_PC * 100 - 100,
+                      marker, ms=4, color="C0" if key == "qspike_pc" else "C1",
+                      label=f"{label}, samples" if place == 0 else None)
+            axis.plot(place + offset, nominal / NOMINAL_PC * 100 - 100, "s", ms=6, mfc="none",
+                      color="k", label="nominal run" if place == 0 and key == "qspike_pc" else None)
+    axis.axhspan(-3, 3, color="0.9", zorder=0, label="limit")
+    axis.set_xticks(range(len(CORNERS)), CORNERS)
+    axis.set_ylabel("charge per spike error (%)")
+    axis.set_title("Charge per spike, trimmed and at code 8, 6 mismatch samples (extracted core)", fontsize=9)
+    axis.legend(fontsize=7, loc="upper left")
+    figure.tight_layout()
+    figure.savefig(out / "qspike_corners.png")
+
+
 def main():
     runs = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/signoff/spenfire/spec")
     out = Path("doc/img")
     out.mkdir(parents=True, exist_ok=True)
     membrane(runs, out)
     dac(runs, out)
+    trimmed_charge(runs, out)
 
 
 if __name__ == "__main__":
