@@ -91,6 +91,27 @@ def trimmed_charge(runs, out):
     figure.savefig(out / "qspike_corners.png")
 
 
+def population(runs, out):
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(7, 2.8), dpi=100, sharey=True)
+    for axis, corner in zip(axes, CORNERS):
+        table = np.loadtxt(runs / "population" / corner / "population_rates.txt")
+        if table.ndim != 2 or table.shape[1] != 4:
+            raise ValueError(f"population rates at {corner} hold {table.shape} values, not four columns")
+        untrimmed, trimmed = table[:, 2], table[:, 3]
+        edges = np.linspace(-6, 6, 49)
+        for rates, label in ((untrimmed, "code 8"), (trimmed, "after trim")):
+            spread = np.std(rates, ddof=1) / np.mean(rates) * 100
+            axis.hist((rates / np.mean(rates) - 1) * 100, bins=edges, alpha=0.6,
+                      label=f"{label}, {spread:.2f}%")
+        axis.set_title(f"{corner}, {len(trimmed)} neurons", fontsize=8)
+        axis.set_xlabel("rate from mean (%)")
+        axis.legend(fontsize=6, loc="upper left")
+    axes[0].set_ylabel("neurons")
+    figure.suptitle("Modelled firing rate at synapse 0 weight 2, before and after the trim", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "population.png")
+
+
 def main():
     runs = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/signoff/spenfire/spec")
     out = Path("doc/img")
@@ -98,6 +119,7 @@ def main():
     membrane(runs, out)
     dac(runs, out)
     trimmed_charge(runs, out)
+    population(runs, out)
 
 
 if __name__ == "__main__":

@@ -151,5 +151,6 @@ The project needs `signoff`, the sign-off command of this team, on the PATH. It 
 the locked rows in `signoff/spenfire.limits.toml` and `signoff/spf_core.limits.toml`. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending` with its reason, and CI passes on it. The simulations need ngspice with d_cosim, Icarus
-Verilog, Magic with the IHP tech files and the IHP SG13G2 PDK under `$PDK_ROOT`. pytest, numpy and the klayout
-module come from PyPI.
+Verilog, Magic with the IHP tech files and the IHP SG13G2 PDK under `$PDK_ROOT`. The logic's place-and-route
+needs OpenROAD, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`. pytest, numpy, scipy and the klayout module
+come from PyPI.
