@@ -97,7 +97,7 @@ rst_n must stay low for at least 50 us after vdd and ibias are up. The gate line
 several picofarads and settle slowly, and the no-input current in vrst takes about as long (it is still 35%
 high 25 us after a 5 us supply ramp). The startup bench measures synapse 0's full-scale current after that
 ramp, on the extracted core: it comes within 0.3% of its final value 45.3 us after the ramp at tt, 46.6 us at
-ss_cold and 41.9 us at ff_hot (run of ``.ci/run`` on commit 8e21114), so the 50 us leaves 3.4 us to spare at
+ss_cold and 41.9 us at ff_hot (run of ``.ci/run`` on commit 05e208f), so the 50 us leaves 3.4 us to spare at
 ss_cold. The wait is long because the cascode line rides up with the supply and turns the master's cascodes
 off, and the master's gate line is then slewed down by the 200 nA bench current alone; when the master starts,
 the full scale overshoots, by 61% at tt, and settles with the gate line's time constant of about 5 us
@@ -111,9 +111,12 @@ ignores it, and a user of spike should ignore it until ready rises.
 Performance
 -----------
 
-Figures from the run of ``.ci/run`` on a clean clone of commit 8e21114. Every figure that involves spf_core
-comes from its extracted layout, with the other blocks as schematics. The error of the charge per spike is
-against the nominal 1.184 pC, and the worst of 6 fixed-seed mismatch samples is given beside the nominal run.
+Figures from the run of ``.ci/run`` on a clean clone of commit 05e208f, with the bench that made each in the
+last column. Figures on transistors take spf_core as its extracted layout and the other blocks as
+schematics, and the trim, readback, drift, idle, startup, pattern and model benches simulate the whole neuron
+with its logic. The error of the charge per spike is against the nominal
+1.184 pC, and the worst of 6 fixed-seed mismatch samples is given beside the nominal run. The logic's own
+rows are under Control logic below.
 
 .. list-table::
    :header-rows: 1
@@ -123,71 +126,97 @@ against the nominal 1.184 pC, and the worst of 6 fixed-seed mismatch samples is 
      - tt
      - ss_cold
      - ff_hot
+     - Source, bench
    * - Charge per spike after trim, nominal (pC)
      -
      - 1.180
      - 1.187
      - 1.188
+     - transistors, extracted core, trim
    * - Error after trim, nominal and worst sample (%)
      - 3
      - 0.35, 1.56
      - 0.26, 1.82
      - 0.35, 2.34
+     - transistors, extracted core, trim
    * - Error before trim at code 8, worst sample (%)
      - reported
      - 3.77
      - 13.5
      - 8.1
+     - transistors, extracted core, trim
    * - Trim code, nominal
      -
      - 7
      - 4
      - 11
+     - transistors, extracted core, trim
    * - DAC INL, worst of 16 samples, synapse 0 and an spf_dac (LSB)
      - 0.5
      - 0.050
      - 0.053
      - 0.068
+     - transistors, extracted core and spf_dac schematic, dac
    * - DAC INL, worst of 16 samples, synapse 0 on spf_core alone (LSB)
      - 0.5
      - 0.050
      - 0.053
      - 0.060
+     - extracted core, dac of ``signoff/spf_core.toml``
    * - gm/ID of weight stacks, worst of 0 and 70 C, 1.08 and 1.32 V (1/V)
      - 12
      - 10.43
      - 10.31
      - 10.41
+     - transistors, extracted core, readback
    * - DAC stacks above saturation, worst of the same (mV)
      - 50
      - 69.8
      - 69.2
      - 56.6
+     - transistors, extracted core, readback
    * - Charge drift 0 to 70 C at 1.2 V, code held from 27 C (%)
      - 5
      - 0.14
      - 0.14
      - 0.47
+     - transistors, extracted core, drift
    * - Static supply current (uA)
      - 8
      - 4.22
      -
      -
+     - transistors, extracted core, idle
    * - Synapse 0 full scale within 0.3% after the supply ramp (us)
      - 50
      - 45.3
      - 46.6
      - 41.9
-   * - Comparator input noise, estimate from .noise, schematic (uV rms)
-     - 300
+     - transistors, extracted core, startup
+   * - Comparator input noise, estimate from .noise (uV rms)
+     - 300 (stretch)
      - 234
      - 203
      - 267
-   * - Spikes on the 100-event pattern at a loaded code 8
-     -
-     - 11
-     - 11
-     - 11
+     - comparator schematic, cmpnoise
+   * - Charge per spike, model against transistors at the model's code (%)
+     - 3
+     - 0.0001
+     - 0.00004
+     - 0.63
+     - model and transistors, extracted core, model
+   * - Spikes on the 100-event pattern at a loaded code 8, transistors and model
+     - within 1
+     - 11, 11
+     - 10, 10
+     - 11, 11
+     - transistors, extracted core and model, pattern
+   * - Firing-rate spread of 64 neurons after the trim, one sigma (%)
+     - 1 (stretch)
+     - 1.10
+     - 1.30
+     - 1.06
+     - model, population
 
 With 30 fixed-seed samples at tt (``make trim-mc30`` on commit 638b3ae, outside CI, extracted core) every
 trimmed charge is within 3%: the worst reads 2.97% low, and the 30 charges spread by 1.08% (one standard
@@ -198,6 +227,11 @@ The drift bench runs each corner's process at 1.2 V and 0, 27 and 70 C. Its char
 and 1.1796 pC. The DAC INL row reads synapse 0's DAC in the extracted core and one spf_dac schematic, as
 synapses 1 to 7 have it, on the same gate lines.
 
+.. image:: img/qspike_corners.png
+
+The trimmed charge and the charge at code 8 at each corner, the nominal run and its 6 mismatch samples, from the
+``trim`` deck of the same run.
+
 .. image:: img/membrane_tt.png
 
 The membrane at tt during the search and then with synapse 0 held at code 2, from the ``trim`` deck of the same
@@ -206,8 +240,8 @@ are scaled.
 
 .. image:: img/dac_tt.png
 
-The synapse 0 DAC at tt on the extracted core, mismatch sample 1 of the ``dac`` deck in the same run. Both plots
-are drawn by ``tools/plot_datasheet.py`` from the data that the benches write.
+The synapse 0 DAC at tt on the extracted core, mismatch sample 1 of the ``dac`` deck in the same run. The plots
+are drawn by ``tools/plot_datasheet.py`` from the data and logs that the benches leave in that run.
 
 Weight devices and gm/ID
 ------------------------
@@ -371,6 +405,245 @@ its limit with it (worst sample 2.34%). The master's diode loop settles without 
 21 us to 1%. The comparator and the pulse generator take their bias through cascoded NMOS copies, which deliver
 within 0.2% of the 100 nA and 20 nA they are meant to.
 
+Model
+-----
+
+The model (``tools/spf_model.py``) is event-driven and steps the logic one clock cycle at a time, as
+``spf_ctrl`` runs it, so the trim search, clr, the two-flop synchroniser and the decision 4 cycles after
+delivery are the logic's own. Between clock edges the membrane follows
+
+::
+
+   C(k) dV/dt = sum over s of sel_s I(w_s) - I_leak(l),   with V never below vrst
+
+where k is the trim code, I(w) is a synapse's current at weight w and I_leak(l) the leak at code l (off until
+ready). Each event that ends adds its switching error ΔQ(w), so one event delivers w I_u T + ΔQ(w). The
+comparator trips when V reaches V_th = vref + V_os, and the spike follows after a delay t_d that depends on the
+membrane's slope. The membrane is then held at vrst for the refractory time t_hold, and charge arriving
+meanwhile is lost. It is released at vrst + ΔV_rel + I_in R_rst, the hold drop that the input current makes
+across the reset path, and the comparator rearms once V is below V_th less its hysteresis. In steady firing at
+a constant input I the charge per spike is therefore
+
+::
+
+   Q = C(k) (V_th - V_rel) + I t_d(I / C(k))
+
+Every parameter comes from block runs that the ``model``, ``pattern`` and ``population`` benches make at their
+own corner on every run, through the same netlists as the neuron (``tools/model_blocks.py``), and no bench
+reads another's results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+   * - I(w), synapse 0 at each weight
+     - DC sweep of synapse 0 in the extracted core, output at 0.25 V
+   * - ΔQ(w) at weights 1, 2, 4, 8 and 15
+     - transient of one 1 us event through the neuron's select buffer
+   * - C(k), every code
+     - AC at 100 kHz of spf_integrator at mid swing, plus the rest of mem's capacitance from an AC run of the
+       analog neuron with its logic pins held (code 8)
+   * - V_os, hysteresis
+     - DC trip points of spf_comparator, rising and falling
+   * - t_d against slope
+     - integrator, comparator and pulse generator in their loop, fed 1.2 uA, 300 nA and 40 nA
+   * - t_hold, spike width
+     - the same loop run
+   * - ΔV_rel, R_rst
+     - the analog neuron's release level at code 2, the reset path's resistance by operating point
+   * - I_leak(l)
+     - operating points of spf_integrator at each leak code, mem at 0.25 V
+   * - unit sigma
+     - 100 spf_unit instances with the PDK's mismatch, fixed seed
+   * - V_os spread
+     - 64 spf_comparator instances with mismatch, one DC sweep
+   * - noise
+     - .noise of the comparator at its trip point (an estimate; ngspice has no periodic noise analysis)
+
+Parameters at each corner, from the block runs of the ``model`` bench in the run of ``.ci/run`` on commit
+05e208f (synapse 0 from the extracted core, the other blocks as schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - I(1), I(2), I(15) (nA)
+     - 20.05, 40.09, 300.6
+     - 20.03, 40.07, 300.5
+     - 20.17, 40.21, 300.7
+   * - ΔQ(1), ΔQ(2), ΔQ(15) (fC)
+     - 0.51, 0.19, 1.98
+     - 1.15, 2.49, 7.02
+     - -0.23, -2.51, -3.41
+   * - C(0), C(15) (pF)
+     - 3.167, 4.766
+     - 3.471, 5.228
+     - 2.864, 4.304
+   * - mem's capacitance outside the integrator (pF)
+     - 0.114
+     - 0.113
+     - 0.114
+   * - V_os, hysteresis (mV)
+     - 0.04, 2.75
+     - 0.11, 2.45
+     - -0.06, 6.95
+   * - t_d at 301, 75 and 10 mV/us (ns)
+     - 37, 46, 61
+     - 44, 52, 58 (at 274, 69, 9)
+     - 30, 42, 68 (at 334, 83, 11)
+   * - t_hold, spike width (us)
+     - 1.86, 0.53
+     - 1.92, 0.53
+     - 1.82, 0.54
+   * - ΔV_rel (mV), R_rst (kOhm)
+     - -0.60, 1.46
+     - -0.43, 1.60
+     - -0.37, 1.42
+   * - I_leak, code 1 and code 7 (nA)
+     - 0.481, 3.36
+     - 0.469, 3.27
+     - 0.485, 3.44
+   * - unit sigma (%)
+     - 1.24
+     - 1.33
+     - 1.12
+   * - V_os spread, 64 draws (mV, one sigma)
+     - 3.76
+     - 4.15
+     - 3.63
+   * - comparator noise, estimate (uV rms)
+     - 234
+     - 203
+     - 267
+
+The trim steps are 2.69% of the mid capacitance at every corner. The switching error of one event at weight 1
+reads 1.15 fC at ss_cold, over the 1 fC that the plan allows; it is 0.1% of the charge per spike.
+
+The ``model`` bench runs the model's search, loads the code it finds through trim_in on the transistors (the
+held deck, synapse 0 at code 2, leak off) and compares the two charges per spike. The ``pattern`` bench runs
+the 100-event pattern on the transistors at a loaded code 8 with leak 3, and the model on the same events at
+the code the transistors ran. The ``population`` bench draws 64 neurons, each with its own fixed seed: its
+DAC units and master from the unit sigma, its base and trim capacitors as cap_cmim instances with the PDK's
+mismatch, its comparator offset from the 64 comparator draws, and comparator noise at every approach to the
+threshold. Each is trimmed by the model's search and then run with synapse 0 held on at weight 2.
+
+The model agrees with the transistors within 0.63% on the charge per spike, and to within one part in a
+million at tt and ss_cold. The close agreement is not a fit: no parameter is taken from a whole-neuron run with the
+logic, and the model and the held deck differ by 0.6% in the input current and by 0.6% the other way in the
+interval, whose product is the same charge. At ff_hot the membrane's capacitance reads 1.3% higher at 3 kHz
+than at the 100 kHz of the block run, probably from leakage of the floating plates of the off trim bits, and
+the model leaves that out. The model does not hold the DACs' idle leakage either (about 0.3 nA per idle DAC
+at ff_hot with mem at 0.1 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Model's trim code
+     -
+     - 7
+     - 4
+     - 11
+   * - Charge per spike, model and transistors (pC)
+     -
+     - 1.17856, 1.17856
+     - 1.18602, 1.18602
+     - 1.17966, 1.18714
+   * - Model against transistors (%)
+     - 3
+     - 0.0001
+     - 0.00004
+     - 0.63
+   * - Spikes on the pattern, transistors and model
+     - within 1
+     - 11, 11
+     - 10, 10
+     - 11, 11
+   * - Firing rate of 64 neurons, mean (kHz)
+     -
+     - 31.70
+     - 31.55
+     - 31.82
+   * - Rate spread at code 8, one sigma (%)
+     - reported
+     - 1.53
+     - 1.67
+     - 1.44
+   * - Rate spread after the trim, one sigma (%)
+     - 1 (stretch)
+     - 1.10
+     - 1.30
+     - 1.06
+
+The model's search finds the same codes as the transistors' search in the trim deck. The rate spread after the
+trim misses the stretch limit of 1% at every corner. Two terms set it. The search settles on the largest code
+that still fires, so each neuron sits anywhere within one 2.69% step below its reference, a spread of
+2.69/√12 = 0.78% by itself. The rate is then taken at weight 2, carried by bit 1's two units, while the trim
+was set by all fifteen units of synapse 0, and with a unit sigma of 1.24% the ratio of the two spreads by about
+0.8%. Together these give about 1.1%, as the run shows, so the 1% needs a finer trim step or larger units, not
+a change of the model.
+
+.. image:: img/population.png
+
+The rate of each modelled neuron against the population's mean, at a loaded code 8 and after its own search,
+drawn by ``tools/plot_datasheet.py`` from the ``population`` runs of the same CI run.
+
+Control logic
+-------------
+
+``spf_ctrl`` is synthesisable SystemVerilog. In the neuron's benches it runs in Icarus through d_cosim, with
+the transistors. It has its own testbench around a behavioural model of the analog neuron, in which the
+membrane is a charge on a capacitance set by the trim code, fed 20 nA a unit for each selected cycle, with a
+threshold, a comparator delay of 80 ns to 1.8 us, a spike of 0.2 to 1 us and a refractory hold of 1.2 to 3 us.
+The testbench checks every cycle of 36 searches whose capacitances reach every trim code from 0 to 15 against
+the code the arithmetic gives, a trip 3.5 us after delivery with a 3 us hold in each of the four trials, the
+decision window (a trip 1.9 us after delivery counts, one at 2.2 us misses), trim_load at five codes, events
+and the leak held off until ready, the event timing (each event steers for exactly one period and sel changes
+only on rising edges), and rst_n asserted during clr, during delivery and in run mode. The reset test holds
+every output free of x and z at 3,147 check points after reset, while clk, spike, trim_load, trim_in, ev, w0
+and leak are left as x wherever a user could leave them floating.
+
+The logic goes through the PDK's stock OpenROAD flow (``tools/flow.py`` with ``flow/spf_ctrl``) at a 1 MHz
+clock, repaired at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the standard cells. The spike
+pin clocks the capture flag, so its crossing into clk is held to one period with the clock latency ignored and
+no hold check. The slack is then read at each corner alone with a derate of 5% (0.95 early, 1.05 late).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Failures of the testbench
+     - 0
+     - 0
+   * - Unknown outputs after reset
+     - 0
+     - 0
+   * - Violations after detailed routing
+     - 0
+     - 0
+   * - Worst setup slack, slow and fast, derated (ns)
+     - 599.54
+     - 0 or more
+   * - Worst hold slack, slow and fast, derated (ns)
+     - 0.125 (fast corner)
+     - 0 or more
+   * - Cells, area
+     - 154 cells, 2,934 um2 at 37% utilisation
+     -
+
+The setup slack is large because the clock is slow. Its worst path runs from w0 to code0 inside the 200 ns
+input and output delays. The worst hold slack is at the fast corner. The figures come from the ``logic`` and ``flow`` benches in the run of ``.ci/run`` on commit 05e208f.
+
 Layout
 ------
 
@@ -411,12 +684,17 @@ The layout of spf_core, drawn by ``tools/plot_layout.py`` from the GDS that ``ma
 Open items
 ----------
 
-The Python model of the neuron, the population run, the logic's self-checking bench and reset test, and the
-place-and-route of the logic are not built yet, so the pattern count is printed but not compared with a model,
-and those rows stand in ``signoff/pending``. Only spf_core is drawn. The analog top holds 1,186 transistors
-(each m of a kit device counted), 86 more than the 1,100 budgeted, mostly because the three-segment source
-stack adds one device to each of the 132 units of the mirror, the DACs, the reference and the leak.
+Only spf_core is drawn. The integrator, the comparator, the pulse generator and synapses 1 to 7 are simulated
+as schematics with estimated wire loads. The analog top holds 1,186 transistors (each m of a kit device
+counted), 86 more than the 1,100 budgeted, mostly because the three-segment source stack adds one device to
+each of the 132 units of the mirror, the DACs, the reference and the leak.
 
 Synapse 0's start-up takes 46.6 us at ss_cold against the limit of 50 us, because the master waits for the
 bench current to slew its gate line. A start-up device on the cascode line, which would shorten that wait, is
 not built.
+
+The firing-rate spread of the modelled population after the trim is 1.06 to 1.30%, over the stretch limit of
+1%, for the reasons given under Model. The pattern deck releases rst_n at 20 us rather than the 50 us this
+datasheet asks for, so at ff_hot its first events arrive while the bias still settles. In a run of the deck at
+ff_hot by hand, beside the model, its spikes came up to 4.6 us earlier than the model's, although the count
+agreed.

@@ -3,8 +3,7 @@ Design review
 
 The plan was broken down by reviewers who saw only the specification, the plan and the locked rows. Each
 finding below holds a failing case that was worked by hand, and the fix that is now in the design. Two cases
-came from a second reading of the plan (R1 and R2). A test named as pending belongs to a part that is not
-built yet and stands in ``signoff/pending``.
+came from a second reading of the plan (R1 and R2).
 
 .. list-table::
    :header-rows: 1
@@ -28,18 +27,21 @@ built yet and stands in ``signoff/pending``.
      - breaks the trimmed charge at every corner
      - Low-gain preamplifier with a diode share in its load, no band-limit capacitor, second stage of 0.8 uA,
        delay at most 80 ns on 10 mV/us
-     - ``cmp_delay`` block bench at tt, ss_cold and ff_hot; slope-dependent delay in the model pending
+     - ``cmp_delay`` block bench at tt, ss_cold and ff_hot; the model's delay against slope from its loop run,
+       and model_qspike at every corner
    * - 3
      - Reading the input current in vrst during the hold catches the decaying reset current, 16% to 26 times
        too high.
      - breaks every row built on the charge measurement
      - Mean vrst current over a whole spike period less its no-input mean, times the integration time
-     - trim deck; a known-waveform test of the measurement is pending
+     - trim deck; model_qspike, whose model charge comes from block runs alone, agrees with the measurement
+       within 0.63% at every corner (no test on a synthetic waveform is built)
    * - 4
      - A 36 kOhm reset path leaves up to 86 mV on the membrane at release with all eight synapses at 15.
      - breaks the pattern count, biases the charge by 0.5%
      - Reset switch at most 2 kOhm, the model releases at vrst plus the hold drop
-     - ``integ`` block bench (0.55 to 1.63 kOhm, 0.86 to 1.29 mV at 2.4 uA); pattern count pending
+     - ``integ`` block bench (0.55 to 1.63 kOhm, 0.86 to 1.29 mV at 2.4 uA); the model's release level and
+       pattern_count at every corner
    * - 5
      - A leak reference diode with its source at vss cuts the leak 30 to 70 times and makes it swing 2.4
        times over temperature.

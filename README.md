@@ -32,11 +32,12 @@ use.
 
 ## Results
 
-Figures from the run of `.ci/run` on a clean clone of commit 8e21114 (8 cores). Every row that includes
-spf_core simulates its extracted layout, and the integrator, the comparator, the pulse generator and synapses 1
-to 7 are schematics. The mismatch rows add fixed-seed samples to the nominal run (6 for the trimmed charge, 16
-for the INL), and each figure is the worst of its runs at that corner. The drift bench sets 1.2 V and its own
-temperatures at each corner's process.
+Figures from the run of `.ci/run` on a clean clone of commit 05e208f (8 cores), which ended in SIGNOFF PASS
+for both configurations. Every row that includes spf_core simulates its extracted layout, and the integrator,
+the comparator, the pulse generator and synapses 1 to 7 are schematics. The mismatch rows add fixed-seed
+samples to the nominal run (6 for the trimmed charge, 16 for the INL), and each figure is the worst of its runs
+at that corner. The drift bench sets 1.2 V and its own temperatures at each corner's process. Rows marked
+model come from the Python model, with its parameters from block runs at the same corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
@@ -52,17 +53,35 @@ temperatures at each corner's process.
 | Static supply current (idle_current) | 8 uA | 4.22 uA | | | met |
 | Start-up settling of synapse 0 within 0.3% (startup) | 50 us | 45.3 us | 46.6 us | 41.9 us | met |
 | Comparator noise, estimate from .noise, schematic (comparator_noise) | 300 uV | 234 uV | 203 uV | 267 uV | stretch, met |
-| Spikes on the 100-event pattern at a loaded code 8 | | 11 | 11 | 11 | model pending |
+| Charge per spike, model against transistors at the model's code (model_qspike) | 3% | 0.0001% | 0.00004% | 0.63% | met |
+| Spikes on the pattern at a loaded code 8, transistors and model (pattern_count) | 1 spike | 11, 11 | 10, 10 | 11, 11 | met |
+| Firing-rate spread of 64 modelled neurons after the trim (population_rate_sigma), model | 1% | 1.10% | 1.30% | 1.06% | stretch, missed |
+| Logic testbench failures, reset test unknown outputs (logic_bench, logic_reset) | 0 | 0, 0 | | | met |
+| spf_ctrl routed: violations, worst setup and hold slack at slow and fast with 5% derate (flow rows) | 0, 0 ns, 0 ns | 0, 599.54 ns, 0.125 ns | | | met |
+
+The model (`tools/spf_model.py`) steps the logic one clock cycle at a time, as `spf_ctrl` runs it, and
+integrates each synapse's measured current into the membrane's measured capacitance between edges, with the
+comparator's offset, hysteresis and slope-dependent delay, the refractory hold and the leak. Its parameters come
+from seven short block runs (`tools/model_blocks.py`) that each of the `model`, `pattern` and `population`
+benches makes anew at its corner. The `model` bench compares the charge per spike with the transistors at the
+code that the model's own search finds, loaded through trim_in. The population's rate spread misses its
+stretch limit because the trim leaves up to one 2.69% step (0.78% one sigma) and the rate, taken at weight 2,
+rides on two units of synapse 0 while the trim used all fifteen (about 0.8%); the datasheet gives the
+arithmetic. The logic has its own testbench around a behavioural neuron in `benches/logic`, and
+`tools/flow.py` runs it through the stock OpenROAD flow.
 
 The startup bench (`tools/startup.py`) finds synapse 0's dump load by its nets in the netlist it is given, as
 the readback finds its stacks, and runs `benches/startup.sp` with that device's current. The start-up takes
 most of the 50 us because the cascode line rides up with the supply and the master waits for the bench current
 to slew its gate line (`doc/failures/startup-cascode.rst`); the margin is 3.4 us at ss_cold. The dac bench of
 `signoff/spenfire.toml` (`benches/dac_synapses.sp`) reads synapse 0's DAC in the extracted core and one spf_dac
-schematic, as synapses 1 to 7 have it, and takes the worse INL of the two, so the planted fault in the spf_dac
-schematic is caught (`doc/failures/dac-coverage.rst`). The drawn core has its own layout fault, which the LVS
-of `signoff/spf_core.toml` catches. Every part not built yet (the model, the population run, the logic bench
-and the flow run) stands in `signoff/pending`.
+schematic, as synapses 1 to 7 have it, and takes the worse INL of the two (`doc/failures/dac-coverage.rst`).
+
+Four planted faults are caught in the same run, each a patch under `tests/faults/` that signoff applies to a
+copy: a DAC unit on the wrong bit in the spf_dac schematic (dac_inl), a comparator tail copy with ten times its
+multiplier, which moves the model's threshold and noise (idle_current), a decision one cycle early in
+`rtl/spf_ctrl.sv` (logic_bench), and a unit drain on the wrong track in the layout script, which the LVS of
+`signoff/spf_core.toml` catches. `signoff/pending` is empty.
 
 ### Schematic against extracted core
 
@@ -95,8 +114,8 @@ break the spread down by cause.
 
 ## Running it
 
-The main job runs the 100-event pattern on the whole neuron at the typical corner and prints the spike count
-and the trim code:
+The main job runs the 100-event pattern on the whole neuron at the typical corner, with the model's block runs
+beside it, and prints the transistors' spike count, the model's count and the trim code:
 
     make pattern
 
@@ -105,45 +124,52 @@ The tests build the logic, the generated decks and the layout, run pytest, and r
 
     make test
 
-`.ci/run` installs what the tests use and then runs `make test`. Two targets run outside CI: `make trim-mc30`
+`.ci/run` installs what the tests use and then runs `make test`. The datasheet's plots are drawn by hand with
+matplotlib, which CI does not install, by `python3 tools/plot_datasheet.py build/signoff/spenfire/spec` after a
+whole `signoff run`. Two targets run outside CI: `make trim-mc30`
 runs the trim deck with 30 fixed-seed mismatch samples at tt, and `make crossings` runs every block bench at
 the four corner crossings of `signoff/crossings.toml` (results in `doc/crossings.rst`).
 
 ## CI time
 
-On this machine's 8 cores, `.ci/run` on a clean clone of commit 8e21114 took 2631 s (43.9 minutes), with
-nothing else running. That is under the ceiling of 45 minutes and over the aim of 30. A second run, on a
-clean clone of commit 1747202, printed the same 664 figures and took 2497 s (41.6 minutes). The run on commit
-03c7da1, with the same rows, took 2946 s.
+On this machine's 8 cores, `.ci/run` on a clean clone of commit 05e208f took 3182 s (53.0 minutes) with
+nothing else running, against the aim of 30 minutes. The spec checks of `signoff/spenfire.toml` took 2397 s,
+its planted faults 627 s, and `signoff/spf_core.toml` with the build about 2.5 minutes. The run on commit
+6419224, with the integrator's trim fault in place of the comparator's, printed the same 3,913 figures and took
+3159 s. Before the model, the logic bench and the flow were added, the run on commit 1747202 took 2497 s.
 
-The table gives the wall time of one run of each bench in the 8e21114 run, each simulation on its own core.
-The drift bench runs its two held runs at once, so it takes two cores for part of its time.
+The table gives the wall time of one run of each bench in the 05e208f run. The command benches run several
+simulations at once: the model, pattern and population benches run their block runs in three threads, the
+pattern deck among them, and the drift bench runs its two held runs together.
 
 | Bench | Runs | Seconds a run (median) |
 |---|---|---|
-| trim | 21 | 459 |
-| pattern | 3 | 1045 |
-| drift (command, wall time) | 3 | 700 |
-| idle | 1 | 92 |
-| startup (command) | 3 | 100 |
-| dac (two DACs) | 48 | 31 |
-| dac in `signoff/spf_core.toml` | 48 | 22 |
-| dac with the planted spf_dac fault | 48 | 26 |
+| trim | 21 | 480 |
+| pattern (command, with the block runs) | 3 | 1079 |
+| drift (command) | 3 | 758 |
+| model (command, block runs and a held run) | 3 | 240 |
+| startup (command) | 3 | 81 |
+| idle | 1 | 99 |
+| population (command) | 3 | 63 |
+| flow (command) | 1 | 59 |
+| dac (two DACs) | 48 | 28 |
 | readback (command) | 12 | 10 |
-| cmpnoise | 3 | 3 |
+| cmpnoise | 3 | 5 |
+| logic (command) | 1 | 4 |
 
-The trim deck dominates. signoff takes the rows in their locked order, so the eighteen trim samples run first,
-then the dac and readback runs, then the drift and pattern runs, and the three nominal trim runs of the
-function rows come last: the last of them started 1843 s into the 2283 s of the spec checks. The cuts that
-weaken no check are: the drift's held runs load their code and never search, the pattern runs at a loaded
-code, a burst of three events brings the first spike of each measured phase early, and the trim deck's second
-phase reuses the first phase's no-input current. The whole-neuron fixture's clock now crosses vdd/2 at one
-corner of a slow waveform instead of on 2 ns edges, and the decks take a 50 ns maximum step in place of 20 ns
-(`doc/failures/digital-clock.rst`). With both, a trim run took 459 s against 553 s in the CI run on 5de7d6d,
-and the nominal tt run read 1.17986 pC against 1.1799 pC. A 100 ns step would save more, but it stopped one
-trim sample (`doc/failures/timestep.rst`). The charge tolerance that the extracted core needed costs about 17% on every
-whole-neuron run. The planted faults rerun the dac bench at every corner and sample (190 s), and spf_core's
-layout, extraction, LVS, DRC and its own dac rows take about 3 minutes.
+The trim deck dominates, and the pattern deck is the longest single run. signoff takes the rows in their
+locked order, so the eighteen trim samples run first and the three nominal trim runs of the function rows come
+near the end. The faults run after the spec checks and share the cores among them: the dac fault's 48 runs took
+626 s there, against 190 s when it ran alone. The cuts that weaken no check are: the drift's held runs and the
+model's transistor run load their code and never search, the pattern runs at a loaded code, a burst of three
+events brings the first spike of each measured phase early, the trim deck's second phase reuses the first
+phase's no-input current, and the model's block runs are operating points, AC points and transients of a few
+microseconds. The whole-neuron fixture's clock crosses vdd/2 at one corner of a slow waveform instead of on
+2 ns edges, and the decks take a 50 ns maximum step in place of 20 ns (`doc/failures/digital-clock.rst`). A
+100 ns step would save more, but it stopped one trim sample (`doc/failures/timestep.rst`). The charge tolerance
+that the extracted core needed costs about 17% on every whole-neuron run. The planted integrator fault of
+6419224 reran the trim deck and was replaced by the comparator fault, which reruns the idle deck, although the
+fault phase took only 82 s less, because the dac fault's runs set its length.
 
 ## Tools
 
