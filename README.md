@@ -81,7 +81,9 @@ Four planted faults are caught in the same run, each a patch under `tests/faults
 copy: a DAC unit on the wrong bit in the spf_dac schematic (dac_inl), a comparator tail copy with ten times its
 multiplier, which moves the model's threshold and noise (idle_current), a decision one cycle early in
 `rtl/spf_ctrl.sv` (logic_bench), and a unit drain on the wrong track in the layout script, which the LVS of
-`signoff/spf_core.toml` catches. `signoff/pending` is empty.
+`signoff/spf_core.toml` catches. With the comparator patch applied to a copy of commit 6419224, `signoff sim signoff/spenfire.toml
+cmpnoise --corner tt` read a trip point of 391.5 mV and 110 uV of noise, against 400.0 mV and 234 uV without
+it, and the idle deck read 15.19 uA. `signoff/pending` is empty.
 
 ### Schematic against extracted core
 
