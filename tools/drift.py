@@ -49,6 +49,16 @@ def inline_fixture(body, fixture, root):
     return body.replace(include, fixture.replace("$ROOT", str(root)))
 
 
+def neuron_deck(path, header, netlist, body_edit=None):
+    """A whole-neuron deck as signoff builds one: title, the corner's header, the netlist, then the body with its
+    fixture written out and any edit applied."""
+    title, body = Path(path).read_text().split("\n", 1)
+    body = inline_fixture(body, FIXTURE.read_text(), Path.cwd())
+    if body_edit:
+        body = body_edit(body)
+    return f"{title}\n{header.rstrip()}\n.include {netlist}\n{body}"
+
+
 def figures(log, names):
     """The named figures that a run printed as 'name = number'."""
     found = {}
@@ -85,15 +95,11 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
-    fixture = FIXTURE.read_text()
 
-    def deck(path, temp, body_edit):
-        title, body = path.read_text().split("\n", 1)
-        body = body_edit(inline_fixture(body, fixture, Path.cwd()))
-        return (f"{title}\n" + set_conditions(header, temp, SUPPLY)
-                + f".include {netlist}\n" + body)
+    def deck(path, temp, body_edit=None):
+        return neuron_deck(path, set_conditions(header, temp, SUPPLY), netlist, body_edit)
 
-    trimmed = figures(run(folder, "trim_27c", deck(TRIM_DECK, TRIM_TEMP, lambda body: body)),
+    trimmed = figures(run(folder, "trim_27c", deck(TRIM_DECK, TRIM_TEMP)),
                       ["trim_code", "qspike_pc"])
     code = int(trimmed["trim_code"])
     held_deck = lambda temp: deck(HELD_DECK, temp, lambda body: set_load_code(body, code))

@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import spf_model  # noqa: E402
-from drift import FIXTURE, HELD_DECK, figures, inline_fixture, set_load_code  # noqa: E402
+from drift import HELD_DECK, figures, neuron_deck, set_load_code  # noqa: E402
 from model_blocks import PARAMETER_FILE, block_runs, print_times, run_timed  # noqa: E402
 
 RESET_RELEASE = "pwl(0 0 50.25u 0 50.252u {vdd})"
@@ -17,11 +17,10 @@ EVENTS = ("vev0 ev0_src 0 pwl(0 0 60u 0 60.002u {vdd})",
 
 
 def held_deck(header, netlist, code):
-    title, body = HELD_DECK.read_text().split("\n", 1)
-    if RESET_RELEASE not in body or not all(line in body for line in EVENTS):
+    text = HELD_DECK.read_text()
+    if RESET_RELEASE not in text or not all(line in text for line in EVENTS):
         raise ValueError(f"{HELD_DECK} no longer has the reset and events that the model's held run copies")
-    body = set_load_code(inline_fixture(body, FIXTURE.read_text(), Path.cwd()), code)
-    return f"{title}\n{header.rstrip()}\n.include {netlist}\n{body}"
+    return neuron_deck(HELD_DECK, header, netlist, lambda body: set_load_code(body, code))
 
 
 def error_pct(model, transistors):

@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import spf_model  # noqa: E402
-from drift import FIXTURE, figures, inline_fixture  # noqa: E402
+from drift import figures, neuron_deck  # noqa: E402
 from make_pattern import LEAK, START_US, SYNAPSES  # noqa: E402
 from model_blocks import PARAMETER_FILE, block_runs, print_times  # noqa: E402
 
@@ -42,11 +42,9 @@ def read_events(path):
 
 
 def pattern_deck(header, netlist):
-    title, body = PATTERN_DECK.read_text().split("\n", 1)
-    if RESET_RELEASE not in body:
+    if RESET_RELEASE not in PATTERN_DECK.read_text():
         raise ValueError(f"{PATTERN_DECK} no longer releases rst_n at 20.25 us, where the model starts")
-    body = inline_fixture(body, FIXTURE.read_text(), Path.cwd())
-    return f"{title}\n{header.rstrip()}\n.include {netlist}\n{body}"
+    return neuron_deck(PATTERN_DECK, header, netlist)
 
 
 def stop_us(deck):

@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spf_model  # noqa: E402
 from drift import figures  # noqa: E402
 from model_blocks import COMPARATORS, PARAMETER_FILE, block_runs, print_times  # noqa: E402
+from unit_montecarlo import fixed_seed  # noqa: E402
 
 NEURONS = COMPARATORS
 SEED = 5000
@@ -50,8 +51,7 @@ def cap_deck(header, caps, count=NEURONS, seed=CAP_SEED):
     """Each neuron's base and trim capacitors as their own cap_cmim instances, capacitance from one AC point."""
     if len(CAP_SECTION.findall(header)) != 1:
         raise ValueError("the header loads no single section of cornerCAP.lib")
-    header = CAP_SECTION.sub(r"\1_mismatch", header)
-    header = re.sub(r"\bseed\s*=\s*\d+", f"seed={seed}", header, flags=re.I)
+    header = fixed_seed(CAP_SECTION.sub(r"\1_mismatch", header), seed)
     lines = [f"* {count} sets of the integrator's capacitors with mismatch", header.rstrip()]
     measures = []
     for k in range(count):

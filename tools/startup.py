@@ -60,9 +60,7 @@ def main():
     device = dump_load(neuron_devices(netlist.read_text()))
     print(f"dump load of synapse 0: {device.path}")
 
-    title, body = DECK.read_text().split("\n", 1)
-    body = drift.inline_fixture(body, drift.FIXTURE.read_text(), Path.cwd())
-    deck = f"{title}\n{header}\n.include {netlist}\n" + with_probe(body, device)
+    deck = drift.neuron_deck(DECK, header, netlist, lambda body: with_probe(body, device))
     log = drift.run(folder, "startup", deck)
     found = drift.figures(log, ["settle_us"])
     print(f"settle_us = {found['settle_us']}")

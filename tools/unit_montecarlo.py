@@ -26,7 +26,11 @@ def mismatch_header(header, seed=SEED):
     sections = MOS_SECTION.findall(header)
     if not any("cornermoslv" in section.lower() for section in sections):
         raise ValueError("the header loads no plain MOS section of cornerMOSlv.lib")
-    header = MOS_SECTION.sub(r"\1_mismatch", header)
+    return fixed_seed(MOS_SECTION.sub(r"\1_mismatch", header), seed)
+
+
+def fixed_seed(header, seed):
+    """The header with its random seed set to seed, added if the header sets none."""
     if len(SEED_OPTION.findall(header)) > 1:
         raise ValueError("the header sets the seed more than once")
     if SEED_OPTION.search(header):
