@@ -3,7 +3,7 @@
 vvdd vdd 0 {vdd}
 ibias ibias 0 {ibias}
 rbias ibias 0 1g
-xdut vdd 0 ibias vcp icmp ipls ileak sel0 c3 c2 c1 c0 out0 spf_core
+xdut vdd 0 ibias vcp icmp ipls ileak sel0 c3 c2 c1 c0 out0 dump spf_core
 
 * loads standing in for the comparator, pulse generator and leak reference
 vcmp icmp 0 0.7
@@ -24,3 +24,6 @@ vsel vsel 0 {vdd}
 rsel vsel sel0 1k
 
 .option method=gear reltol=1e-4
+* The node between an off output switch and its segment is held only by leakage, so a 1 TOhm shunt on every
+* node lets the operating point converge without the transient fallback. It adds under 1 pA.
+.option rshunt=1e12

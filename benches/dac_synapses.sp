@@ -1,7 +1,7 @@
 * Synapse DAC linearity: synapse 0's DAC in spf_core and one spf_dac as synapses 1 to 7 have it
 .include benches/dac_fixture.inc
 * spf_dac on the core's gate lines, as in the neuron, with the same select and code as synapse 0
-xsyn vdd 0 ibias vcp sel0 c3 c2 c1 c0 out1 spf_dac
+xsyn vdd 0 ibias vcp sel0 c3 c2 c1 c0 out1 dump spf_dac
 
 * both outputs held at 0.1 V and then 0.4 V, each through 1 kOhm and its own ammeter, which reads the
 * output current as positive
@@ -10,6 +10,9 @@ vm0 m0 vo 0
 rout0 m0 out0 1k
 vm1 m1 vo 0
 rout1 m1 out1 1k
+
+* the dump line held at the outputs' level, as the follower holds it in the neuron
+vdump dump vo 0
 
 .control
 dc vcode 0 15 1 vout 0.1 0.4 0.3

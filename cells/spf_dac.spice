@@ -1,5 +1,5 @@
 * 4-bit synapse DAC, 1+2+4+8 units steered to out or dump
-.subckt spf_dac vdd vss vbp vcp sel w3 w2 w1 w0 out
+.subckt spf_dac vdd vss vbp vcp sel w3 w2 w1 w0 out dump
 
 * bit gating, en = sel and w
 xna0 enb0 sel vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -48,19 +48,21 @@ xu13 vdd vbp vcp d3 spf_unit
 xu14 vdd vbp vcp d3 spf_unit
 
 * steering pairs
-* Output switches are 0.5 um long because the halo of a minimum-length NMOS lifts its threshold to 0.58 V at
-* ss and 0 C, which left one at gm/ID 13.7 with the membrane at 0.42 V and a 1.08 V supply. At 0.5 um it reads 5.
-* Dump switches keep the halo. At code 15 the dump node falls to 0 V, and a 0.5 um dump switch then leaked
-* 1% of full scale at ff_hot. Their source sits lower, so they have overdrive to spare.
-xso0 d0 en0 out vss sg13_lv_nmos w=0.15u l=0.5u
+* The output switch is a 0.5 um device under a minimum-length segment. At 0.5 um it has no halo, so it reads
+* gm/ID 5 with the membrane at 0.42 V at ss_cold, where a minimum-length device read 13.7. The halo segment
+* cuts its off leakage about tenfold (to about 9 pA a millivolt of dump-to-membrane offset for the 32 off
+* switches of a neuron at ff_hot), because the follower holds the dump line near the membrane.
+* Dump switches keep the halo. Their source sits on the dump line, so they have overdrive to spare.
+xso0 d0 en0 so0 vss sg13_lv_nmos w=0.15u l=0.5u
+xsm0 so0 en0 out vss sg13_lv_nmos w=0.15u l=0.13u
 xsd0 d0 enb0 dump vss sg13_lv_nmos w=0.15u l=0.13u
-xso1 d1 en1 out vss sg13_lv_nmos w=0.15u l=0.5u
+xso1 d1 en1 so1 vss sg13_lv_nmos w=0.15u l=0.5u
+xsm1 so1 en1 out vss sg13_lv_nmos w=0.15u l=0.13u
 xsd1 d1 enb1 dump vss sg13_lv_nmos w=0.15u l=0.13u
-xso2 d2 en2 out vss sg13_lv_nmos w=0.15u l=0.5u
+xso2 d2 en2 so2 vss sg13_lv_nmos w=0.15u l=0.5u
+xsm2 so2 en2 out vss sg13_lv_nmos w=0.15u l=0.13u
 xsd2 d2 enb2 dump vss sg13_lv_nmos w=0.15u l=0.13u
-xso3 d3 en3 out vss sg13_lv_nmos w=0.15u l=0.5u
+xso3 d3 en3 so3 vss sg13_lv_nmos w=0.15u l=0.5u
+xsm3 so3 en3 out vss sg13_lv_nmos w=0.15u l=0.13u
 xsd3 d3 enb3 dump vss sg13_lv_nmos w=0.15u l=0.13u
-
-* dump load, near 0.25 V at the full 300 nA
-xdump dump dump vss vss sg13_lv_nmos w=1u l=1u
 .ends spf_dac

@@ -29,25 +29,30 @@ xbl0 vdd vss leak_en0 l0 spf_neuron_buffer
 xbc vdd vss clr c spf_neuron_buffer
 
 * synapses
-xcore vdd vss ibias vcp icmp ipls ileak s0 k3 k2 k1 k0 mem spf_core
-xdac1 vdd vss ibias vcp s1 w1_3 w1_2 w1_1 w1_0 mem spf_dac
-xdac2 vdd vss ibias vcp s2 w2_3 w2_2 w2_1 w2_0 mem spf_dac
-xdac3 vdd vss ibias vcp s3 w3_3 w3_2 w3_1 w3_0 mem spf_dac
-xdac4 vdd vss ibias vcp s4 w4_3 w4_2 w4_1 w4_0 mem spf_dac
-xdac5 vdd vss ibias vcp s5 w5_3 w5_2 w5_1 w5_0 mem spf_dac
-xdac6 vdd vss ibias vcp s6 w6_3 w6_2 w6_1 w6_0 mem spf_dac
-xdac7 vdd vss ibias vcp s7 w7_3 w7_2 w7_1 w7_0 mem spf_dac
+xcore vdd vss ibias vcp icmp ipls ileak s0 k3 k2 k1 k0 mem dump spf_core
+xdac1 vdd vss ibias vcp s1 w1_3 w1_2 w1_1 w1_0 mem dump spf_dac
+xdac2 vdd vss ibias vcp s2 w2_3 w2_2 w2_1 w2_0 mem dump spf_dac
+xdac3 vdd vss ibias vcp s3 w3_3 w3_2 w3_1 w3_0 mem dump spf_dac
+xdac4 vdd vss ibias vcp s4 w4_3 w4_2 w4_1 w4_0 mem dump spf_dac
+xdac5 vdd vss ibias vcp s5 w5_3 w5_2 w5_1 w5_0 mem dump spf_dac
+xdac6 vdd vss ibias vcp s6 w6_3 w6_2 w6_1 w6_0 mem dump spf_dac
+xdac7 vdd vss ibias vcp s7 w7_3 w7_2 w7_1 w7_0 mem dump spf_dac
 
 * membrane, threshold and reset
 xint vdd vss mem vrst rst t3 t2 t1 t0 l2 l1 l0 ileak spf_integrator
 xcmp vdd vss mem vref icmp fire spf_comparator
 xpls vdd vss fire c ipls spike rst spf_pulse
 
+* dump line, held at the membrane's voltage for every idle DAC
+xfol vdd vss ibias vcp mem dump spf_follower
+
 * estimated wire loads of the lines outside the drawn core (spf_core's own wiring comes from its extraction)
-* The gate lines and the membrane run on from the core along the seven other synapses, about 400 um each.
-cwbp ibias vss 60f
-cwcp vcp vss 60f
+* The extracted core carries about 25 fF on vbp and 14 fF on vcp for every unit's gate wiring, mostly to the
+* n-well at vdd, so the 105 units of synapses 1 to 7 take 2.63 pF and 1.47 pF until those rows are drawn.
+cwbp ibias vdd 2.63p
+cwcp vcp vdd 1.47p
 cwmem mem vss 40f
+cwdump dump vss 40f
 cwrst rst vss 10f
 cwfire fire vss 5f
 .ends spf_neuron

@@ -10,26 +10,27 @@ rbias ibias 0 1g
 * Every unit gate is on vbp and vcp, so the loop sees the whole line of the neuron.
 vhigh high 0 {vdd}
 vmem mem 0 0.42
-xcore vdd 0 ibias vcp icmp ipls ileak high high high high high out0 spf_core
+xcore vdd 0 ibias vcp icmp ipls ileak high high high high high out0 dump spf_core
 vout0 out0 mem 0
-xdac1 vdd 0 ibias vcp high high high high high mem spf_dac
-xdac2 vdd 0 ibias vcp high high high high high mem spf_dac
-xdac3 vdd 0 ibias vcp high high high high high mem spf_dac
-xdac4 vdd 0 ibias vcp high high high high high mem spf_dac
-xdac5 vdd 0 ibias vcp high high high high high mem spf_dac
-xdac6 vdd 0 ibias vcp high high high high high mem spf_dac
-xdac7 vdd 0 ibias vcp high high high high high mem spf_dac
+vdump dump mem 0
+xdac1 vdd 0 ibias vcp high high high high high mem dump spf_dac
+xdac2 vdd 0 ibias vcp high high high high high mem dump spf_dac
+xdac3 vdd 0 ibias vcp high high high high high mem dump spf_dac
+xdac4 vdd 0 ibias vcp high high high high high mem dump spf_dac
+xdac5 vdd 0 ibias vcp high high high high high mem dump spf_dac
+xdac6 vdd 0 ibias vcp high high high high high mem dump spf_dac
+xdac7 vdd 0 ibias vcp high high high high high mem dump spf_dac
 
 * estimated wire loads of the gate lines, as in spf_neuron
-cwbp ibias 0 60f
-cwcp vcp 0 60f
+cwbp ibias vdd 2.63p
+cwcp vcp vdd 1.47p
 
 * bias outputs loaded as in the neuron
 xcmpb icmp icmp vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 xplsb ipls ipls vdd vdd sg13_lv_pmos w=0.15u l=10u
 vleak ileak 0 0.45
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .save i(vout0) v(ibias) v(vcp)
 .tran 20n 90u 0 100n
 .control
