@@ -23,8 +23,8 @@ xp3 nb vbp p2 vdd sg13_lv_pmos w=0.3u l=10u
 xnd nb nb vss vss sg13_lv_nmos w=0.3u l=5u
 
 * cascode bias, 80 nA through a three-segment diode chain
-* Three segments at four units leave the source stack 83 mV and the cascode 129 mV above saturation at
-* ss_cold with the output at 0.45 V. Two or four segments starve one or the other.
+* With three segments the dac_headroom block bench reads the DAC's source stack 70 mV and its cascode 156 mV
+* above saturation at ss_cold, 1.08 V and a 0.42 V membrane (schematic).
 xc1 c1 vcp vdd vdd sg13_lv_pmos w=0.15u l=10u
 xc2 c2 vcp c1 vdd sg13_lv_pmos w=0.15u l=10u
 xc3 vcp vcp c2 vdd sg13_lv_pmos w=0.15u l=10u

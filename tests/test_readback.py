@@ -94,7 +94,7 @@ def test_schematic_stack_order_and_probes():
     bias = weights.roles["cascode bias"][0]
     assert segment_names(bias) == ["xn.xb1", "xn.xb2"] and bias.drain == "vcp"
     assert master.segments[0].probe("gmb") == "@n.xn.xm0.xs1.nsg13_lv_pmos[gmb]"
-    assert sorted(device.path for device in weights.switches) == ["xn.xsd", "xn.xso"]
+    assert sorted(stack.name() for stack in weights.switches) == ["xn.xsd", "xn.xso"]
 
 
 def test_extracted_stack_order_and_probes():
@@ -102,7 +102,7 @@ def test_extracted_stack_order_and_probes():
     names = sorted(segment_names(stack) for stack in weights.roles["master"])
     assert names == [["xn.x0", "xn.x1"], ["xn.x2", "xn.x3"], ["xn.x4", "xn.x5"], ["xn.x6", "xn.x7"]]
     assert weights.roles["dac"][0].segments[0].probe("gm") == "@n.xn.x13.nsg13_lv_pmos[gm]"
-    assert sorted(device.path for device in weights.switches) == ["xn.x19", "xn.x20"]
+    assert sorted(stack.name() for stack in weights.switches) == ["xn.x19", "xn.x20"]
 
 
 def test_a_port_splits_a_stack():
@@ -223,11 +223,23 @@ def toy_vectors(weights, vgs):
             for device, values in zip(stack.segments, (SOURCE_SEGMENT, DRAIN_SEGMENT)):
                 for quantity in readback.QUANTITIES:
                     vectors[device.probe(quantity)] = values.get(quantity, 0.3)
-    for device in weights.switches:
-        switch = {"ids": 2e-8, "gm": 1e-7, "gmb": 0.0, "gds": 1e-6, "vth": 0.4, "vds": 0.01, "vdss": 0.1,
-                  "vgs": vgs[device.path]}
-        vectors.update({device.probe(quantity): switch[quantity] for quantity in readback.QUANTITIES})
+    for stack in weights.switches:
+        for device in stack.segments:
+            switch = {"ids": 2e-8, "gm": 1e-7, "gmb": 0.0, "gds": 1e-6, "vth": 0.4, "vds": 0.01, "vdss": 0.1,
+                      "vgs": vgs[stack.name()]}
+            vectors.update({device.probe(quantity): switch[quantity] for quantity in readback.QUANTITIES})
     return vectors
+
+
+def test_a_segmented_switch_is_one_stack_from_its_far_end():
+    text = (ROOT / "tests/cases/readback_schematic.spice").read_text()
+    text = text.replace("xso d0 sel out vss sg13_lv_nmos w=0.15u l=0.5u",
+                        "xso d0 sel so vss sg13_lv_nmos w=0.15u l=0.5u\nxsm so sel out vss sg13_lv_nmos w=0.15u l=0.13u")
+    subcircuits = readback.read_netlist(text)
+    devices = readback.flatten(subcircuits, [("xn", ["vdd", "0", "ibias", "vcp", "sel", "out"], "toy_core")])
+    weights = readback.weight_devices(devices, TOP_NETS)
+    stack = next(stack for stack in weights.switches if len(stack.segments) == 2)
+    assert stack.name() == "xn.xsm xso" and stack.source == "out" and stack.drain == "xn.d0"
 
 
 def test_off_switch_is_listed_but_not_judged():

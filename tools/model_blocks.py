@@ -201,6 +201,7 @@ def dac_deck(header, netlist, osdi=None):
         f"vout vo 0 {HOLD_MEMBRANE}",
         "vm0 m0 vo 0",
         "rout0 m0 out0 1k",
+        "vdump dump vo 0",
         ".control",
         *([f"pre_osdi {osdi}"] if osdi else []),
         "set noaskquit",

@@ -272,7 +272,9 @@ def weight_devices(devices, ports, master_gate=MASTER_GATE, supply=SUPPLY):
     stacks = [stack for stack in find_stacks(devices, ports) if stack.polarity == "p"]
     sources = order_stacks([stack for stack in stacks if stack.gate == master_gate], supply)
     source_drains = {stack.drain for stack in sources}
-    lines = {stack.gate for stack in stacks if stack.gate != master_gate and set(stack.ends) & source_drains}
+    # the cascode line is the gate of the master's own cascodes, which sit on a source stack and drain into vbp
+    lines = {stack.gate for stack in stacks
+             if stack.gate != master_gate and master_gate in stack.ends and set(stack.ends) & source_drains}
     if len(lines) != 1:
         raise ValueError(f"expected one cascode gate line on the master's stacks, found {sorted(lines) or 'none'}")
     cascode_gate = lines.pop()
@@ -300,10 +302,16 @@ def weight_devices(devices, ports, master_gate=MASTER_GATE, supply=SUPPLY):
         if not roles[role]:
             raise ValueError(f"found no {role} stacks")
 
-    # steering switches: whatever else is on a DAC unit drain
+    # steering switches: every other stack on a DAC unit drain, listed from its far end
+    # An output switch with a segment in series is one stack, and its source is the end away from the unit.
     segments = {segment for stack in ordered for segment in stack.segments}
     outputs = {stack.drain for stack in roles["dac"] if stack.gate == cascode_gate}
-    switches = [device for device in devices if device not in segments and {device.drain, device.source} & outputs]
+    switches = []
+    for stack in find_stacks([device for device in devices if device not in segments], ports):
+        on_unit = [end for end in stack.ends if end in outputs]
+        if on_unit:
+            far = stack.drain if on_unit[0] == stack.source else stack.source
+            switches.append(oriented(stack, far))
     if not switches:
         raise ValueError("found no steering switches on the DAC unit drains")
     return WeightDevices(roles, switches, cascode_gate)
@@ -421,11 +429,12 @@ def read_state(weights, vectors):
             readings.append(Reading(role, stack.name(), stack.gate == weights.cascode_gate, stack_gmid(segments),
                                     tuple(map(segment_gmid, segments)), drain_end["vds"] - drain_end["vdss"],
                                     abs(drain_end["ids"])))
-    for device in sorted(weights.switches, key=lambda device: natural(device.path)):
-        values = segment_values(vectors, device)
-        on = values["vgs"] > values["vth"]
-        readings.append(Reading("switch", device.path, gmid=segment_gmid(values) if on else None,
-                                current=abs(values["ids"])))
+    for stack in sorted(weights.switches, key=lambda stack: natural(stack.name())):
+        segments = [segment_values(vectors, device) for device in stack.segments]
+        on = segments[0]["vgs"] > segments[0]["vth"]
+        readings.append(Reading("switch", stack.name(), gmid=stack_gmid(segments) if on else None,
+                                segment_gmids=tuple(map(segment_gmid, segments)) if on else (),
+                                current=abs(segments[-1]["ids"])))
     return readings
 
 
@@ -577,7 +586,7 @@ def main():
     top_nets = {SUPPLY, GROUND, *map(neuron_connection, ports)}
     weights = weight_devices(devices, top_nets)
     probed = [device for stacks in weights.roles.values() for stack in stacks for device in stack.segments]
-    probed += weights.switches
+    probed += [device for stack in weights.switches for device in stack.segments]
     counts = ", ".join(f"{len(stacks)} {role}" for role, stacks in weights.roles.items())
     print(f"weight stacks: {counts}; {len(weights.switches)} steering switches; cascode line {weights.cascode_gate}")
 
