@@ -7,16 +7,35 @@
 xcb mem vss cap_cmim w=45.04u l=45.04u
 
 * trim bits, 1, 2, 4 and 8 units on bottom-plate switches
-* Minimum-length switches because the halo gives the highest threshold there, so the floating bottom plate of an off bit leaks least.
-* Widths follow the bit weight, keeping each bit near 5 ns of settling.
+* An off plate floats and follows mem, so whatever its switch leaks during a slow ramp reads as extra
+* capacitance. Each switch is a stack of four minimum-length segments on one gate with its source at vrst, so
+* an off stack sees -0.1 V of gate drive and its inner nodes pinch it further. At ff, 70 C that leaks about
+* 90 times less than a single switch to vss of the same width. The plates' mean current over a spike period
+* is zero, so returning them to vrst moves no charge measurement.
+* Widths follow the bit weight for one settling time constant, about 3.4 ns at ss_cold.
 xct0 mem b0 cap_cmim w=8.38u l=8.38u
-xt0 b0 trim0 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xt0a b0 trim0 b0a vss sg13_lv_nmos w=0.15u l=0.13u
+xt0b b0a trim0 b0b vss sg13_lv_nmos w=0.15u l=0.13u
+xt0c b0b trim0 b0c vss sg13_lv_nmos w=0.15u l=0.13u
+xt0d b0c trim0 vrst vss sg13_lv_nmos w=0.15u l=0.13u
+
 xct1 mem b1 cap_cmim w=11.87u l=11.87u
-xt1 b1 trim1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xt1a b1 trim1 b1a vss sg13_lv_nmos w=0.3u l=0.13u
+xt1b b1a trim1 b1b vss sg13_lv_nmos w=0.3u l=0.13u
+xt1c b1b trim1 b1c vss sg13_lv_nmos w=0.3u l=0.13u
+xt1d b1c trim1 vrst vss sg13_lv_nmos w=0.3u l=0.13u
+
 xct2 mem b2 cap_cmim w=16.81u l=16.81u
-xt2 b2 trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xt2a b2 trim2 b2a vss sg13_lv_nmos w=0.6u l=0.13u
+xt2b b2a trim2 b2b vss sg13_lv_nmos w=0.6u l=0.13u
+xt2c b2b trim2 b2c vss sg13_lv_nmos w=0.6u l=0.13u
+xt2d b2c trim2 vrst vss sg13_lv_nmos w=0.6u l=0.13u
+
 xct3 mem b3 cap_cmim w=23.80u l=23.80u
-xt3 b3 trim3 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xt3a b3 trim3 b3a vss sg13_lv_nmos w=1.2u l=0.13u
+xt3b b3a trim3 b3b vss sg13_lv_nmos w=1.2u l=0.13u
+xt3c b3b trim3 b3c vss sg13_lv_nmos w=1.2u l=0.13u
+xt3d b3c trim3 vrst vss sg13_lv_nmos w=1.2u l=0.13u
 
 * reset switch
 * Minimum length again for the lowest off leakage at ff_hot. 2 um keeps it below 2 kOhm at ss_cold with mem at 0.42 V.

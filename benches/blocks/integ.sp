@@ -28,17 +28,82 @@ rref vdd ileak 1g
 cload mem 0 0.15p
 .ends case
 
-* capacitance at codes 0, 7, 8 and 15
-* Reset is released at 1 us, then 0.4 uA is driven into mem from 1.2 us and the slope is read between 1.5 and 3.5 us.
+* capacitance of every code from a 10 us and a 1 ms ramp
+* Reset is released at 1 us and the ramps start at 2 us, each taking code 0 from vrst to about 0.4 V. An off
+* trim plate that leaks through its switch during the slow ramp reads as extra capacitance.
 vrc rc 0 pulse({vdd} 0 1u 2n 2n 1 2)
-xc0 vdd m0 rc case
-xc7 vdd m7 rc case t2=1 t1=1 t0=1
-xc8 vdd m8 rc case t3=1
-xc15 vdd m15 rc case t3=1 t2=1 t1=1 t0=1
-ic0 0 m0 pwl(0 0 1.2u 0 1.202u 0.4u)
-ic7 0 m7 pwl(0 0 1.2u 0 1.202u 0.4u)
-ic8 0 m8 pwl(0 0 1.2u 0 1.202u 0.4u)
-ic15 0 m15 pwl(0 0 1.2u 0 1.202u 0.4u)
+xf0 vdd f0 rc case
+xs0 vdd s0 rc case
+if0 0 f0 pwl(0 0 2u 0 2.002u 100n 12u 100n 12.002u 0)
+is0 0 s0 pwl(0 0 2u 0 2.002u 1n 1.002m 1n 1.00202m 0)
+xf1 vdd f1 rc case t0=1
+xs1 vdd s1 rc case t0=1
+if1 0 f1 pwl(0 0 2u 0 2.002u 100n 12u 100n 12.002u 0)
+is1 0 s1 pwl(0 0 2u 0 2.002u 1n 1.002m 1n 1.00202m 0)
+xf2 vdd f2 rc case t1=1
+xs2 vdd s2 rc case t1=1
+if2 0 f2 pwl(0 0 2u 0 2.002u 100n 12u 100n 12.002u 0)
+is2 0 s2 pwl(0 0 2u 0 2.002u 1n 1.002m 1n 1.00202m 0)
+xf3 vdd f3 rc case t1=1 t0=1
+xs3 vdd s3 rc case t1=1 t0=1
+if3 0 f3 pwl(0 0 2u 0 2.002u 100n 12u 100n 12.002u 0)
+is3 0 s3 pwl(0 0 2u 0 2.002u 1n 1.002m 1n 1.00202m 0)
+xf4 vdd f4 rc case t2=1
+xs4 vdd s4 rc case t2=1
+if4 0 f4 pwl(0 0 2u 0 2.002u 100n 12u 100n 12.002u 0)
+is4 0 s4 pwl(0 0 2u 0 2.002u 1n 1.002m 1n 1.00202m 0)
+xf5 vdd f5 rc case t2=1 t0=1
+xs5 vdd s5 rc case t2=1 t0=1
+if5 0 f5 pwl(0 0 2u 0 2.002u 100n 12u 100n 12.002u 0)
+is5 0 s5 pwl(0 0 2u 0 2.002u 1n 1.002m 1n 1.00202m 0)
+xf6 vdd f6 rc case t2=1 t1=1
+xs6 vdd s6 rc case t2=1 t1=1
+if6 0 f6 pwl(0 0 2u 0 2.002u 100n 12u 100n 12.002u 0)
+is6 0 s6 pwl(0 0 2u 0 2.002u 1n 1.002m 1n 1.00202m 0)
+xf7 vdd f7 rc case t2=1 t1=1 t0=1
+xs7 vdd s7 rc case t2=1 t1=1 t0=1
+if7 0 f7 pwl(0 0 2u 0 2.002u 100n 12u 100n 12.002u 0)
+is7 0 s7 pwl(0 0 2u 0 2.002u 1n 1.002m 1n 1.00202m 0)
+xf8 vdd f8 rc case t3=1
+xs8 vdd s8 rc case t3=1
+if8 0 f8 pwl(0 0 2u 0 2.002u 100n 12u 100n 12.002u 0)
+is8 0 s8 pwl(0 0 2u 0 2.002u 1n 1.002m 1n 1.00202m 0)
+xf9 vdd f9 rc case t3=1 t0=1
+xs9 vdd s9 rc case t3=1 t0=1
+if9 0 f9 pwl(0 0 2u 0 2.002u 100n 12u 100n 12.002u 0)
+is9 0 s9 pwl(0 0 2u 0 2.002u 1n 1.002m 1n 1.00202m 0)
+xf10 vdd f10 rc case t3=1 t1=1
+xs10 vdd s10 rc case t3=1 t1=1
+if10 0 f10 pwl(0 0 2u 0 2.002u 100n 12u 100n 12.002u 0)
+is10 0 s10 pwl(0 0 2u 0 2.002u 1n 1.002m 1n 1.00202m 0)
+xf11 vdd f11 rc case t3=1 t1=1 t0=1
+xs11 vdd s11 rc case t3=1 t1=1 t0=1
+if11 0 f11 pwl(0 0 2u 0 2.002u 100n 12u 100n 12.002u 0)
+is11 0 s11 pwl(0 0 2u 0 2.002u 1n 1.002m 1n 1.00202m 0)
+xf12 vdd f12 rc case t3=1 t2=1
+xs12 vdd s12 rc case t3=1 t2=1
+if12 0 f12 pwl(0 0 2u 0 2.002u 100n 12u 100n 12.002u 0)
+is12 0 s12 pwl(0 0 2u 0 2.002u 1n 1.002m 1n 1.00202m 0)
+xf13 vdd f13 rc case t3=1 t2=1 t0=1
+xs13 vdd s13 rc case t3=1 t2=1 t0=1
+if13 0 f13 pwl(0 0 2u 0 2.002u 100n 12u 100n 12.002u 0)
+is13 0 s13 pwl(0 0 2u 0 2.002u 1n 1.002m 1n 1.00202m 0)
+xf14 vdd f14 rc case t3=1 t2=1 t1=1
+xs14 vdd s14 rc case t3=1 t2=1 t1=1
+if14 0 f14 pwl(0 0 2u 0 2.002u 100n 12u 100n 12.002u 0)
+is14 0 s14 pwl(0 0 2u 0 2.002u 1n 1.002m 1n 1.00202m 0)
+xf15 vdd f15 rc case t3=1 t2=1 t1=1 t0=1
+xs15 vdd s15 rc case t3=1 t2=1 t1=1 t0=1
+if15 0 f15 pwl(0 0 2u 0 2.002u 100n 12u 100n 12.002u 0)
+is15 0 s15 pwl(0 0 2u 0 2.002u 1n 1.002m 1n 1.00202m 0)
+
+* static current into a held membrane, reset off and every plate off, swept over the ramps' range
+* At DC an off plate carries no current, so this is the reset switch and leak sink alone, and the slow ramp
+* is corrected by its mean over the ramp's own window before the two ramps are compared.
+vrq rq 0 0
+xq vdd mq rq case
+vmq mqs 0 0.1
+rmq mqs mq 10
 
 * hold drop, reset held with all eight synapses at full weight
 vrh rh 0 {vdd}
@@ -71,32 +136,63 @@ rml4 ml4s ml4 1k
 rml7 ml7s ml7 1k
 
 .control
-save v(m0) v(m7) v(m8) v(m15) v(mh) v(xh.vrst) v(mr) v(xr.vrst) i(vmr) i(vml0) i(vml1) i(vml2) i(vml4) i(vml7)
-tran 5n 4u 0 10n
+save v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15)
+save v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7) v(s8) v(s9) v(s10) v(s11) v(s12) v(s13) v(s14) v(s15)
+save v(mq) i(vmq) v(mh) v(xh.vrst) v(mr) v(xr.vrst) i(vmr) i(vml0) i(vml1) i(vml2) i(vml4) i(vml7)
+dc vmq 0.1 0.42 0.005
+tran 0.5u 1.002m 0 0.5u
 
-* capacitance from the ramp slope
-* Samples are taken from a uniform 5 ns grid rather than with meas, so no helper value is printed as a figure.
-linearize v(m0) v(m7) v(m8) v(m15) v(mh) v(xh.vrst)
+* capacitance from the ramps, read at 10% and 90% of each
+* Samples are taken from a uniform 0.5 us grid rather than with meas, so no helper value is printed as a figure.
+linearize
 let last = length(time) - 1
-let ia = 300
-let ib = 700
-if last = 800
-  foreach code 0 7 8 15
-    let va = v(m$code)[ia]
-    let vb = v(m$code)[ib]
-    if (va > 0.1) & (vb > va + 0.1)
-      let cpf = 0.4e-6 * (time[ib] - time[ia]) / (vb - va) * 1e12
+let fast = vector(16)
+let slow = vector(16)
+let raw = vector(16)
+let valid = 0
+if last = 2004
+  let valid = 1
+  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let fa = v(f$code)[6]
+    let fb = v(f$code)[22]
+    let sa = v(s$code)[204]
+    let sb = v(s$code)[1804]
+    if (fa > 0.1) & (fb > fa + 0.1) & (sa > 0.1) & (sb > sa + 0.1)
+      let fast[$code] = 100e-9 * 8e-6 / (fb - fa) * 1e12
+      let window = (dc1.v(mq) >= sa) & (dc1.v(mq) <= sb)
+      let static = mean(-dc1.i(vmq) * window) / mean(window)
+      let slow[$code] = (1e-9 - static) * 800e-6 / (sb - sa) * 1e12
+      let raw[$code] = 1e-9 * 800e-6 / (sb - sa) * 1e12
+      let cpf = fast[$code]
+      let cslow = slow[$code]
       echo "c{$code}_pf = $&cpf"
+      echo "c{$code}_slow_pf = $&cslow"
     else
       echo "capacitance at code $code out of range"
+      let valid = 0
     end
   end
 else
-  echo "transient did not reach 4 us"
+  echo "transient did not reach 1 ms"
+end
+
+* rate shift between the ramps, and the largest step between adjacent codes on either ramp
+if valid = 1
+  let rate_shift_max_pct = vecmax(abs(slow - fast) / fast) * 100
+  let rate_shift_raw_max_pct = vecmax(abs(raw - fast) / fast) * 100
+  echo "rate_shift_max_pct = $&rate_shift_max_pct"
+  echo "rate_shift_raw_max_pct = $&rate_shift_raw_max_pct"
+  let trim_step_max_pct = 0
+  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+    let step_fast = abs(fast[$code + 1] - fast[$code]) / min(fast[$code + 1], fast[$code]) * 100
+    let step_slow = abs(slow[$code + 1] - slow[$code]) / min(slow[$code + 1], slow[$code]) * 100
+    let trim_step_max_pct = max(trim_step_max_pct, max(step_fast, step_slow))
+  end
+  echo "trim_step_max_pct = $&trim_step_max_pct"
 end
 
 * hold drop at the end of the run
-if last = 800
+if last = 2004
   let hold_mv = (v(mh)[last] - v(xh.vrst)[last]) * 1e3
   echo "hold_mv = $&hold_mv"
 end
