@@ -19,7 +19,7 @@ set drain_tracks 7
 set track_top -10.5
 set track_pitch 0.7
 
-set ports {vdd vss ibias vcp icmp ipls ileak sel0 c3 c2 c1 c0 out0}
+set ports {vdd vss ibias vcp icmp ipls ileak sel0 c3 c2 c1 c0 out0 dump}
 
 # geometry helpers
 
@@ -440,8 +440,8 @@ foreach group {{xa} {xk0 xk1 xk2 xk3 xk4} {xl}} {
     }
 }
 
-# strip: DAC gating, switches and dump load, one row
-# pins: {name kind w l x drain gate source}, with the bit's own nets as enb, en and g
+# strip: DAC gating and switches, one row
+# pins: {name kind w l x drain gate source}, with the bit's own nets as enb, en, g and so
 set gating {
     na pmos 0.3 0.13 0.0 enb sel0 vdd
     nb pmos 0.3 0.13 3.2 enb c vdd
@@ -449,19 +449,22 @@ set gating {
     nc nmos 0.3 0.13 11.0 enb sel0 g
     nd nmos 0.3 0.13 14.4 g c vss
     in nmos 0.15 0.13 17.6 en enb vss
-    so nmos 0.15 0.5 21.0 d en out0
-    sd nmos 0.15 0.13 24.6 d enb dump
+    so nmos 0.15 0.5 21.0 d en so
+    sm nmos 0.15 0.13 24.6 so en out0
+    sd nmos 0.15 0.13 28.2 d enb dump
 }
 set logic_row -29.5
 set logic_left 146.0
+set logic_pitch 32.5
 for {set bit 0} {$bit < 4} {incr bit} {
-    set base [expr {$logic_left + 28.5 * $bit}]
+    set base [expr {$logic_left + $logic_pitch * $bit}]
     foreach {part kind w l offset drain gate source} $gating {
         set name x$part$bit
         put $name $kind $w $l [expr {$base + $offset}] $logic_row
         foreach {side net} [list L $drain R $source] {
             switch -- $net {
                 vdd - vss {tie_pad $name $side}
+                so {patch $name $side}
                 enb - en - g {lead $net.$bit $name $side}
                 c - d {lead $net$bit $name $side}
                 default {lead $net $name $side}
@@ -474,15 +477,15 @@ for {set bit 0} {$bit < 4} {incr bit} {
         }
         ring_tie $name [expr {$kind eq "pmos" ? $vdd_rail - 0.4 : $vss_rail + 0.4}]
     }
+
+    # output switch and its minimum-length segment, joined pad to pad on Metal2
+    lassign [pad xso$bit R] x1 y
+    lassign [pad xsm$bit L] x2 y
+    rect metal2 [expr {$x1 - 0.1}] [expr {$y - 0.145}] [expr {$x2 + 0.1}] [expr {$y + 0.145}]
     rect nwell [expr {$base - 1.6}] [expr {$logic_row - 1.5}] [expr {$base + 8.0}] [expr {$logic_row + 1.5}]
 }
-set x [expr {$logic_left + 28.5 * 4}]
-put xdump nmos 1 1 $x $logic_row
-lead dump xdump L
-tie_pad xdump R
-gate_lead dump xdump
-ring_tie xdump [expr {$vss_rail + 0.4}]
-rect metal1 34.0 [expr {$vss_rail - 0.4}] [expr {$x + 2.0}] [expr {$vss_rail + 0.4}]
+set strip_right [expr {$logic_left + $logic_pitch * 3 + 30.0}]
+rect metal1 34.0 [expr {$vss_rail - 0.4}] $strip_right [expr {$vss_rail + 0.4}]
 
 # channel
 # Each net gets one Metal2 track. enb, en and g are reused by every bit, in separate spans.
@@ -524,6 +527,10 @@ dict for {net xs} $spans {
     rect metal2 [expr {$low - 0.3}] [expr {$y - 0.15}] [expr {$high + 0.3}] [expr {$y + 0.15}]
 }
 
+# The dump line runs on along its track to the cell's right edge, where the follower meets it.
+set cell_right [expr {$right + 9.3}]
+rect metal2 [tcl::mathfunc::max {*}[dict get $spans dump]] [expr {[track_y dump] - 0.15}] $cell_right [expr {[track_y dump] + 0.15}]
+
 # no two Metal3 verticals may touch
 set count [llength $verticals]
 for {set i 0} {$i < $count} {incr i} {
@@ -548,6 +555,7 @@ foreach port $ports {
         vdd {set spot [list -5.0 $vdd_rail metal1]}
         vss {set spot [list 36.0 $vss_rail metal1]}
         ibias {set spot [list [expr {[tcl::mathfunc::min {*}[dict get $spans vbp]] - 0.15}] [track_y vbp] metal2]}
+        dump {set spot [list [expr {$cell_right - 0.1}] [track_y dump] metal2]}
         default {set spot [list [expr {[tcl::mathfunc::min {*}[dict get $spans $port]] - 0.15}] [track_y $port] metal2]}
     }
     lassign $spot x y layer
