@@ -9,7 +9,7 @@ CONFIGS := signoff/spf_core.toml signoff/spenfire.toml
 
 RTL_SOURCES := rtl/spf_ctrl.sv
 
-.PHONY: all rtl generated layout pattern pytest signoff test trim-mc30 crossings clean
+.PHONY: all rtl generated layout pattern pytest signoff test trim-mc30 crossings event-charge clean
 
 all: rtl generated layout
 
@@ -42,6 +42,10 @@ pattern: all
 # outside CI: the trimmed charge with 30 fixed-seed samples at tt
 trim-mc30: all
 	signoff sim signoff/spenfire.toml trim --corner tt --samples 30 --out $(BUILD)/trim-mc30
+
+# outside CI: charge per event at every code on the extracted core, dump held at the membrane
+event-charge: layout
+	signoff sim signoff/spenfire.toml event_charge --corner tt,ss_cold,ff_hot -j 1 --out $(BUILD)/event-charge
 
 # outside CI: every block bench at the four corner crossings, on the schematic
 CROSSING_BENCHES := unit mirror_step dac_headroom dac integ cmp_delay pulse cmpnoise
