@@ -9,7 +9,7 @@ CONFIGS := signoff/spf_core.toml signoff/spenfire.toml
 
 RTL_SOURCES := rtl/spf_ctrl.sv
 
-.PHONY: all rtl generated layout pattern pytest signoff test trim-mc30 crossings event-charge clean
+.PHONY: all rtl generated layout pattern pytest signoff test trim-mc30 crossings rest event-charge clean
 
 all: rtl generated layout
 
@@ -47,8 +47,12 @@ trim-mc30: all
 event-charge: layout
 	signoff sim signoff/spenfire.toml event_charge --corner tt,ss_cold,ff_hot -j 1 --out $(BUILD)/event-charge
 
+# outside CI: the whole neuron left free for 1 ms after a reset at ff_hot, leak off
+rest: all
+	signoff sim signoff/spenfire.toml rest --corner ff_hot --out $(BUILD)/rest
+
 # outside CI: every block bench at the four corner crossings, on the schematic
-CROSSING_BENCHES := unit mirror_step dac_headroom dac integ cmp_delay pulse cmpnoise
+CROSSING_BENCHES := unit mirror_step dac_headroom dac integ cmp_delay pulse cmpnoise follower
 crossings: all
 	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner ss_typ,ff_low,ss_bcs,ff_wcs \
 	  --out $(BUILD)/crossings
