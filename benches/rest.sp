@@ -36,11 +36,11 @@ xn vdd 0 ibias vref vrst sel_off sel_off sel_off sel_off sel_off sel_off sel_off
 + high high high high high high high high high high high high spike mem spf_neuron
 cspike spike 0 20f
 
-.save v(mem) v(spike) v(xn.rst) i(vvrst)
+.save v(vdd) v(mem) v(spike) v(xn.rst) i(vvrst)
 .tran 10n 1080u 0 200n
 .control
 run
-let half = {vdd}/2
+let half = v(vdd)[0]/2
 meas tran v_start find v(mem) at=6u
 meas tran v_rest find v(mem) at=1004.9u
 meas tran t_first when v(spike)=$&half rise=1

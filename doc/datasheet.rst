@@ -290,9 +290,11 @@ Blocks
 ------
 
 Each figure below is printed by the block's own bench on the schematic without mismatch, from
-``signoff sim signoff/spenfire.toml BENCH --corner tt,ss_cold,ff_hot`` on commit 5de7d6d (bench name in the first
-column). These benches judge no row, so CI does not run them. ``dac_headroom`` probes its devices by their
-schematic paths and runs with ``--schematic``. The four corner crossings are in ``doc/crossings.rst``.
+``signoff sim signoff/spenfire.toml BENCH --corner tt,ss_cold,ff_hot --schematic`` on commit 21a2f9a (bench
+name in the first column). ``unit_montecarlo`` and ``stack_known_answer`` are from commit 5de7d6d, and
+spf_unit has not changed since. Only the follower's phase margin judges a row (the project's own row
+follower_phase_margin_schematic), so CI runs that bench and no other here. The four corner crossings are in
+``doc/crossings.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -323,27 +325,27 @@ schematic paths and runs with ``--schematic``. The four corner crossings are in 
      - 2
    * - mirror_step
      - full scale (nA), overshoot up and down (%)
-     - 298.8, 0.000, 0.007
-     - 299.6, 0.003, 0.003
-     - 296.9, 0.000, 0.002
+     - 299.2, 0.016, 0.019
+     - 299.9, 0.010, 0.013
+     - 298.0, 0.014, 0.020
      - no ringing
    * - mirror_step
      - settling to 1% after a step of the bench current, up and down (us)
-     - 21.5, 22.1
-     - 20.3, 20.9
-     - 21.9, 22.6
+     - 25.6, 26.2
+     - 24.3, 25.0
+     - 26.5, 27.1
      -
    * - dac_headroom
      - source stack and cascode above saturation, code 15 into 0.42 V (mV)
-     - 97.7, 232.9
-     - 69.8, 164.8
-     - 135.1, 270.4
+     - 97.8, 231.3
+     - 69.8, 156.0
+     - 135.2, 269.4
      - 50
    * - dac_headroom
-     - drop across the MSB output switch (mV)
-     - 3.3
-     - 6.6
-     - 2.7
+     - drop across the MSB output switch and its segment (mV)
+     - 4.9
+     - 15.3
+     - 3.5
      - 30
    * - cmp_delay
      - delay on a 10 mV/us ramp after 20 us at rest (ns)
@@ -369,6 +371,18 @@ schematic paths and runs with ``--schematic``. The four corner crossings are in 
      - 3.51, 5.27
      - 2.90, 4.34
      - 3.2 to 4.8 nominal
+   * - integ
+     - largest step between adjacent codes, as a share of the smaller (%)
+     - 3.32
+     - 3.34
+     - 3.31
+     - 3 (``spf_integrator.limits.toml``, once drawn)
+   * - integ
+     - largest capacitance shift between a 10 us and a 1 ms ramp, over the codes (%)
+     - 0.04
+     - 0.001
+     - 1.18
+     - printed only
    * - integ
      - reset switch (kOhm)
      - 0.82
@@ -399,6 +413,30 @@ schematic paths and runs with ``--schematic``. The four corner crossings are in 
      - 0.71, 2.09, 20.0
      - 0.72, 2.00, 20.0
      - 0.2 to 1, 1.2 to 3
+   * - follower
+     - phase margin at 0.02, 0.3 and 2.4 uA of dump current (degrees)
+     - 45.9, 51.7, 59.1
+     - 46.1, 51.6, 58.5
+     - 47.1, 52.8, 60.3
+     - 45
+   * - follower
+     - offset, dump less mem, at 0.1 and 0.35 V with 2.4 uA (mV)
+     - -1.89, -2.10
+     - -1.87, -2.08
+     - -1.73, -2.01
+     - see below
+   * - follower
+     - recovery to within 2 mV after mem steps from 0.4 to 0.1 V, and the rest at 1.2 us (us, mV)
+     - 1.30, 1.71
+     - 1.26, 2.14
+     - 1.23, 2.46
+     - a few mV at 1.2 us
+   * - follower
+     - own supply current (uA)
+     - 0.28
+     - 0.28
+     - 0.28
+     - 0.3
 
 The unit sigma reads 1.12 to 1.33% against the 1.06% that the plan expected. The trimmed charge holds within
 its limit with it (worst sample 2.34%). The master's diode loop settles without ringing, in about
