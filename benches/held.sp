@@ -24,12 +24,12 @@ xl1 leak1 pin level=0
 xl0 leak0 pin level=0
 
 * synapse 0 held on at code 2 after a quiet stretch once ready, the others idle at full weight
-vev0 ev0_src 0 pwl(0 0 60u 0 60.002u {vdd})
+vev0 ev0_src 0 pwl(0 0 66u 0 66.002u {vdd})
 rev0 ev0_src ev0 1k
 cev0 ev0 0 10f
 
 * three events of weight 15 on synapse 1 bring the first spike early, as in the trim deck
-vev1 ev1_src 0 pwl(0 0 60.5u 0 60.502u {vdd} 63.5u {vdd} 63.502u 0)
+vev1 ev1_src 0 pwl(0 0 66.5u 0 66.502u {vdd} 69.5u {vdd} 69.502u 0)
 rev1 ev1_src ev1 1k
 cev1 ev1 0 10f
 xev2 ev2 pin level=0
@@ -47,7 +47,7 @@ xwk w1_3 w1_2 w1_1 w1_0 w2_3 w2_2 w2_1 w2_0 w3_3 w3_2 w3_1 w3_0 w4_3 w4_2 w4_1 w
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(ready) v(spike) v(xn.rst) v(trim3) v(trim2) v(trim1) v(trim0) vvrst#branch
-.tran 10n 112u 0 50n uic
+.tran 10n 118u 0 50n uic
 .control
 run
 * the supply ramps from zero, so logic levels are read against its final value
@@ -60,7 +60,7 @@ meas tran trim1 find v(trim1) at=$&t_ready
 meas tran trim0 find v(trim0) at=$&t_ready
 * no-input current in vrst over the quiet stretch, then one whole spike period at code 2
 let t_quiet = t_ready + 1e-6
-meas tran i_rest avg i(vvrst) from=$&t_quiet to=59.5u
+meas tran i_rest avg i(vvrst) from=$&t_quiet to=65.5u
 meas tran t_spike1 when v(spike)=$&half rise=1 td=$&t_ready
 meas tran t_spike2 when v(spike)=$&half rise=2 td=$&t_ready
 meas tran t_release when v(xn.rst)=$&half fall=1 td=$&t_spike1

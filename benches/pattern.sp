@@ -1,13 +1,13 @@
 * 100-event pattern on the whole neuron, leak on
 .include benches/neuron_bench.inc
 .include tests/cases/pattern.inc
-* supply and bias ramp over 5 us and the run starts from the ramp (uic); rst_n low for 20 us
+* supply and bias ramp over 5 us and the run starts from the ramp (uic); rst_n low for 50 us
 vvdd vdd 0 pwl(0 0 5u {vdd})
 * bias sink with a finite output resistance
 ibias ibias 0 pwl(0 0 5u {ibias})
 rbias ibias 0 1g
 
-vrstn rstn_src 0 pwl(0 0 20.25u 0 20.252u {vdd})
+vrstn rstn_src 0 pwl(0 0 50.25u 0 50.252u {vdd})
 rrstn rstn_src rst_n 1k
 crstn rst_n 0 10f
 
@@ -19,7 +19,7 @@ xti trim_in3 trim_in2 trim_in1 trim_in0 trim_pins code={loadcode}
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(spike) v(ready) v(mem) v(trim3) v(trim2) v(trim1) v(trim0)
-.tran 10n 179u 0 50n uic
+.tran 10n 215u 0 50n uic
 .control
 run
 * the supply ramps from zero, so logic levels are read against its final value

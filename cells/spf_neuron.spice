@@ -1,4 +1,4 @@
-* spenfire analog top: core, seven more synapses, integrator, comparator, pulse generator
+* spenfire analog top: core, seven more synapses, integrator, comparator, pulse generator, start-up
 .subckt spf_neuron vdd vss ibias vref vrst
 + sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 code0_3 code0_2 code0_1 code0_0
 + trim3 trim2 trim1 trim0 leak_en2 leak_en1 leak_en0 clr
@@ -45,6 +45,9 @@ xpls vdd vss fire c ipls spike rst spf_pulse
 
 * dump line, held at the membrane's voltage for every idle DAC
 xfol vdd vss ibias vcp mem dump spf_follower
+
+* start-up of the gate lines
+xstart vdd vss ibias vcp spf_startup
 
 * estimated wire loads of the lines outside the drawn core (spf_core's own wiring comes from its extraction)
 * The extracted core carries about 25 fF on vbp and 14 fF on vcp for every unit's gate wiring, mostly to the

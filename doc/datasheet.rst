@@ -83,30 +83,38 @@ sits between those lines and the event, weight, leak and trim pins.
 Start-up and trim
 -----------------
 
-After rst_n rises the logic runs four trials, MSB first. A trial sets the bit under test, holds the membrane
-at vrst for 4 cycles, delivers synapse 0 at code 15 for 4 cycles (1.2 pC) and decides the bit 4 cycles after
-delivery, so a trial takes 12 cycles. The spike flag is cleared as delivery starts. The membrane is held for 4
-more cycles after the last decision, and ready rises 52 cycles after the first clock edge that follows the
-release of rst_n. Events and the leak are held off until then. With trim_load high at that edge the logic takes
-trim_in, holds the membrane for 4 cycles and raises ready.
+After rst_n rises the logic first waits until spike has been low for 4 cycles in a row, read through two
+synchronising flops that reset high, so the search never starts while the pulse generator's power-up hold
+still clamps the membrane. With spike low from the release this takes 6 cycles. The logic then runs four
+trials, MSB first. A trial sets the bit under test, holds the membrane at vrst for 4 cycles, delivers synapse 0
+at code 15 for 4 cycles (1.2 pC) and decides the bit 4 cycles after delivery, so a trial takes 12 cycles. The
+spike flag is cleared as delivery starts. The membrane is held for 4 more cycles after the last decision, and
+ready rises 58 cycles after the first clock edge that follows the release of rst_n. Events and the leak are
+held off until then. trim_in and trim_load are read at that first edge. With trim_load high the logic takes
+trim_in, waits for the same quiet spike, holds the membrane for 4 cycles and raises ready 10 cycles after the
+edge.
 
 The 4-cycle hold before each delivery is longer than the longest refractory time (3 us), so a spike that
 comes late in one trial cannot hold the membrane into the next delivery.
 
-rst_n must stay low for at least 50 us after vdd and ibias are up. The gate lines of the weight mirror carry
-several picofarads and settle slowly, and the no-input current in vrst takes about as long (it is still 35%
-high 25 us after a 5 us supply ramp). The startup bench measures synapse 0's full-scale current after that
-ramp, on the extracted core: it comes within 0.3% of its final value 45.3 us after the ramp at tt, 46.6 us at
-ss_cold and 41.9 us at ff_hot (run of ``.ci/run`` on commit 05e208f), so the 50 us leaves 3.4 us to spare at
-ss_cold. The wait is long because the cascode line rides up with the supply and turns the master's cascodes
-off, and the master's gate line is then slewed down by the 200 nA bench current alone; when the master starts,
-the full scale overshoots, by 61% at tt, and settles with the gate line's time constant of about 5 us
-(``doc/failures/startup-cascode.rst``). Only a 5 us supply ramp has been simulated. The trim deck releases rst_n at 20 us, earlier than this requirement, so
-its search runs on a less settled bias than a chip will see, and it measures the charge only after 74 us.
+rst_n must stay low for at least 50 us after vdd and ibias are up. Both gate lines of the weight mirror (vbp
+and vcp, about 8 pF together) ride up with the supply, and with vcp high the master's cascodes are off, so
+without help only the 200 nA bench sink would pull vbp down (``doc/failures/startup-cascode.rst``). The
+start-up cell spf_startup pulls both lines down with a limited current until a plain copy of the master
+conducts, and then turns itself off. Its copy charges a 37 fF node (sense) that starts at vss with the supply,
+and an inverter on sense drives two long NMOS pulldowns. Once sense is high the copy holds it at vdd with no
+standing current, and the pulldowns' common source is pulled to vdd so they cannot leak into vbp
+(``doc/failures/startup-leak.rst``). Nothing in normal operation can pull sense low again.
+
+The startup bench measures synapse 0's full-scale current (the sum of its four dump switches' currents, with
+rst_n low) after the supply ramp. On the schematic it comes within 0.3% of its final value 26.7 us after a
+5 us ramp at tt, 24.6 us at ss_cold and 22.7 us at ff_hot, against the limit of 50 us. The benches release
+rst_n at 50.25 us.
 
 The spike output is high for about 20 us after the supply comes up, while the pulse generator's timing
 capacitors charge for the first time (trim deck at tt, in the plot below). The logic is in reset then and
-ignores it, and a user of spike should ignore it until ready rises.
+ignores it, and a user of spike should ignore it until ready rises. The logic's own wait for a quiet spike
+covers this hold only, not the bias, which the 50 us wait covers.
 
 Performance
 -----------
@@ -689,12 +697,8 @@ as schematics with estimated wire loads. The analog top holds 1,186 transistors 
 counted), 86 more than the 1,100 budgeted, mostly because the three-segment source stack adds one device to
 each of the 132 units of the mirror, the DACs, the reference and the leak.
 
-Synapse 0's start-up takes 46.6 us at ss_cold against the limit of 50 us, because the master waits for the
-bench current to slew its gate line. A start-up device on the cascode line, which would shorten that wait, is
-not built.
+spf_startup is a schematic with no layout yet, and its start-up figures come from the schematic only. It
+will be drawn with the top assembly.
 
 The firing-rate spread of the modelled population after the trim is 1.06 to 1.30%, over the stretch limit of
-1%, for the reasons given under Model. The pattern deck releases rst_n at 20 us rather than the 50 us this
-datasheet asks for, so at ff_hot its first events arrive while the bias still settles. In a run of the deck at
-ff_hot by hand, beside the model, its spikes came up to 4.6 us earlier than the model's, although the count
-agreed.
+1%, for the reasons given under Model. Every whole-neuron deck now releases rst_n at 50.25 us.

@@ -1,12 +1,13 @@
 `timescale 1ns / 1ps
 `default_nettype none
 
-// Control logic of the spenfire neuron. After reset it trims the membrane
-// capacitor by a binary search, delivering a fixed reference charge through
-// synapse 0 for each trial and keeping the bit under test whenever the neuron
-// fires, unless trim_load asks for trim_in instead. Once ready it passes events
-// and the leak setting to the analog core. Spikes arrive asynchronously and
-// set a flag that the clock domain clears and reads through two flops.
+// Control logic of the spenfire neuron. After reset it waits until spike has
+// been low for four cycles, then trims the membrane capacitor by a binary
+// search, delivering a fixed reference charge through synapse 0 for each trial
+// and keeping the bit under test whenever the neuron fires, unless trim_load
+// asks for trim_in instead. Once ready it passes events and the leak setting
+// to the analog core. Spikes arrive asynchronously and set a flag that the
+// clock domain clears and reads through two flops.
 
 module spf_ctrl #(
     parameter int N_REF = 4
@@ -32,14 +33,16 @@ module spf_ctrl #(
   localparam int WAIT_CYCLES = 4;
   localparam int TRIAL_CYCLES = CLR_CYCLES + N_REF + WAIT_CYCLES;
   localparam int COUNT_BITS = $clog2(TRIAL_CYCLES);
+  localparam int QUIET_CYCLES = 4;
 
   localparam logic [COUNT_BITS-1:0] DELIVER_START = COUNT_BITS'(CLR_CYCLES - 1);
   localparam logic [COUNT_BITS-1:0] DELIVER_END = COUNT_BITS'(CLR_CYCLES + N_REF - 1);
   localparam logic [COUNT_BITS-1:0] DECIDE = COUNT_BITS'(TRIAL_CYCLES - 1);
   localparam logic [COUNT_BITS-1:0] SETTLE_END = COUNT_BITS'(CLR_CYCLES - 1);
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     START,
+    GUARD,
     TRIAL,
     SETTLE,
     RUN
@@ -56,6 +59,10 @@ module spf_ctrl #(
   logic [1:0] spike_sync;
   logic fired;
   logic reset;
+  logic [1:0] spike_level;
+  logic [2:0] quiet_count;
+  logic quiet;
+  logic loading;
 
   // Reset polarity
   // The flops reset on the rising edge of an inverted copy of rst_n. Icarus
@@ -81,6 +88,23 @@ module spf_ctrl #(
 
   assign fired = spike_sync[1];
 
+  // Power-up guard
+  // The pulse generator holds spike high for some microseconds after the
+  // supply comes up. Its level is synchronised by two flops reset high, so a
+  // spike still high at release counts as not quiet.
+  always_ff @(posedge clk or posedge reset) begin
+    if (reset) begin
+      spike_level <= 2'b11;
+      quiet_count <= '0;
+    end else begin
+      spike_level <= {spike_level[0], spike};
+      if (spike_level[1]) quiet_count <= '0;
+      else if (!quiet) quiet_count <= quiet_count + 1'b1;
+    end
+  end
+
+  assign quiet = quiet_count == 3'(QUIET_CYCLES);
+
   // Search decision
   assign bit_mask = 4'b0001 << bit_index;
   assign kept = fired ? trim : (trim & ~bit_mask);
@@ -96,20 +120,28 @@ module spf_ctrl #(
       ready <= 1'b0;
       sel <= '0;
       flag_clear <= 1'b0;
+      loading <= 1'b0;
     end else begin
       flag_clear <= 1'b0;
 
       case (state)
+        // trim_in and trim_load are taken at the first edge after release
         START: begin
           count <= '0;
           bit_index <= 2'd3;
+          state <= GUARD;
           if (trim_load) begin
             trim <= trim_in;
-            state <= SETTLE;
+            loading <= 1'b1;
           end else begin
             trim <= 4'b1000;
-            state <= TRIAL;
+            loading <= 1'b0;
           end
+        end
+
+        GUARD: begin
+          if (quiet && loading) state <= SETTLE;
+          else if (quiet) state <= TRIAL;
         end
 
         TRIAL: begin

@@ -59,12 +59,40 @@ def test_search_settles_on_the_largest_code_that_fires(threshold, code):
     assert [trial for trial, _ in decisions][0] == 8
 
 
-def test_search_takes_52_cycles_and_a_loaded_code_4(ideal):
-    run = spf_model.simulate(ideal, spf_model.Stimulus(first_edge=0.0, cycles=60))
-    assert run.ready_at == pytest.approx(52e-6)
-    loaded = spf_model.simulate(ideal, spf_model.Stimulus(first_edge=0.0, cycles=10, trim_in=11, trim_load=True))
-    assert loaded.ready_at == pytest.approx(4e-6)
+def test_search_takes_58_cycles_and_a_loaded_code_10(ideal):
+    run = spf_model.simulate(ideal, spf_model.Stimulus(first_edge=0.0, cycles=70))
+    assert run.ready_at == pytest.approx(58e-6)
+    loaded = spf_model.simulate(ideal, spf_model.Stimulus(first_edge=0.0, cycles=16, trim_in=11, trim_load=True))
+    assert loaded.ready_at == pytest.approx(10e-6)
     assert loaded.trim == 11
+
+
+def edges_until(control, state, limit=40, **inputs):
+    for edge in range(1, limit + 1):
+        control.edge([False] * spf_model.SYNAPSES, **inputs)
+        if control.state == state:
+            return edge
+    return None
+
+
+@pytest.mark.parametrize("load, state", [(False, "TRIAL"), (True, "SETTLE")])
+def test_a_spike_high_at_release_holds_the_start(load, state):
+    assert edges_until(spf_model.Control(), state, trim_load=load) == 7
+    control = spf_model.Control()
+    for _ in range(10):
+        control.spike()
+        control.edge([False] * spf_model.SYNAPSES, trim_in=6, trim_load=load)
+        assert control.state in ("START", "GUARD") and control.clr and not control.ready
+    assert control.trim == (6 if load else 8)
+    assert edges_until(control, state) == 7
+
+
+def test_a_spike_during_the_guard_restarts_the_count():
+    control = spf_model.Control()
+    for _ in range(2):
+        control.edge([False] * spf_model.SYNAPSES)
+    control.spike()
+    assert edges_until(control, "TRIAL") == 8
 
 
 def test_an_event_delivers_one_period_of_its_weight(ideal):

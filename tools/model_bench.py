@@ -12,8 +12,8 @@ from drift import HELD_DECK, figures, neuron_deck, set_load_code  # noqa: E402
 from model_blocks import PARAMETER_FILE, block_runs, print_times, run_timed  # noqa: E402
 
 RESET_RELEASE = "pwl(0 0 50.25u 0 50.252u {vdd})"
-EVENTS = ("vev0 ev0_src 0 pwl(0 0 60u 0 60.002u {vdd})",
-          "vev1 ev1_src 0 pwl(0 0 60.5u 0 60.502u {vdd} 63.5u {vdd} 63.502u 0)")
+EVENTS = ("vev0 ev0_src 0 pwl(0 0 66u 0 66.002u {vdd})",
+          "vev1 ev1_src 0 pwl(0 0 66.5u 0 66.502u {vdd} 69.5u {vdd} 69.502u 0)")
 
 
 def held_deck(header, netlist, code):

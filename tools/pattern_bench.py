@@ -15,8 +15,8 @@ from model_blocks import PARAMETER_FILE, block_runs, print_times  # noqa: E402
 
 PATTERN_DECK = Path("benches/pattern.sp")
 EVENTS = Path("tests/cases/pattern.txt")
-RESET_RELEASE = "pwl(0 0 20.25u 0 20.252u {vdd})"
-FIRST_EDGE_US = 21.0
+RESET_RELEASE = "pwl(0 0 50.25u 0 50.252u {vdd})"
+FIRST_EDGE_US = 51.0
 STOP = re.compile(r"^\.tran\s+\S+\s+(\d+(?:\.\d+)?)u\b", re.M)
 
 
@@ -43,7 +43,7 @@ def read_events(path):
 
 def pattern_deck(header, netlist):
     if RESET_RELEASE not in PATTERN_DECK.read_text():
-        raise ValueError(f"{PATTERN_DECK} no longer releases rst_n at 20.25 us, where the model starts")
+        raise ValueError(f"{PATTERN_DECK} no longer releases rst_n at 50.25 us, where the model starts")
     return neuron_deck(PATTERN_DECK, header, netlist)
 
 

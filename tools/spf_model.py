@@ -22,6 +22,9 @@ DELIVER_START = CLR_CYCLES - 1
 DELIVER_END = CLR_CYCLES + N_REF - 1
 DECIDE = TRIAL_CYCLES - 1
 SETTLE_END = CLR_CYCLES - 1
+QUIET_CYCLES = 4
+# first edge, then two synchroniser edges and the quiet count
+GUARD_CYCLES = 2 + QUIET_CYCLES
 
 
 # parameters
@@ -255,15 +258,32 @@ class Control:
         self.flag_clear = False
         self.seen = False
         self.sync = [False, False]
+        self.level = [True, True]
+        self.high = False
+        self.quiet_count = 0
+        self.loading = False
         self.decisions = []
 
     def spike(self):
+        self.high = True
         if not self.flag_clear:
             self.seen = True
 
+    @property
+    def quiet(self):
+        return self.quiet_count == QUIET_CYCLES
+
     def edge(self, ev, trim_in=0, trim_load=False):
+        """One edge. A spike since the last edge counts as spike high at this one."""
         fired = self.sync[1]
         self.sync = [self.seen, self.sync[0]]
+        quiet = self.quiet
+        if self.level[1]:
+            self.quiet_count = 0
+        elif not quiet:
+            self.quiet_count += 1
+        self.level = [self.high, self.level[0]]
+        self.high = False
         flag_clear = False
         state, count, bit_index, trim = self.state, self.count, self.bit_index, self.trim
         clr, ready, sel = self.clr, self.ready, list(self.sel)
@@ -271,11 +291,12 @@ class Control:
         kept = self.trim if fired else self.trim & ~mask
 
         if self.state == "START":
-            count, bit_index = 0, 3
-            if trim_load:
-                trim, state = trim_in, "SETTLE"
-            else:
-                trim, state = 0b1000, "TRIAL"
+            count, bit_index, state = 0, 3, "GUARD"
+            self.loading = trim_load
+            trim = trim_in if trim_load else 0b1000
+        elif self.state == "GUARD":
+            if quiet:
+                state = "SETTLE" if self.loading else "TRIAL"
         elif self.state == "TRIAL":
             count = self.count + 1
             if self.count == DELIVER_START:
@@ -368,7 +389,8 @@ def simulate(parameters, stimulus, neuron=None):
 
 def trim_search(parameters, neuron=None):
     """The code that the logic's search settles on, from rst_n's release."""
-    run = simulate(parameters, Stimulus(first_edge=0.0, cycles=4 * TRIAL_CYCLES + CLR_CYCLES + 2), neuron)
+    run = simulate(parameters, Stimulus(first_edge=0.0, cycles=GUARD_CYCLES + 4 * TRIAL_CYCLES + CLR_CYCLES + 2),
+                   neuron)
     if run.ready_at is None:
         raise ValueError("the modelled search never reached ready")
     return run.trim, run.decisions
@@ -377,13 +399,13 @@ def trim_search(parameters, neuron=None):
 # measurements as the benches make them
 
 HELD_FIRST_EDGE = 51e-6
-HELD_CYCLES = 61
+HELD_CYCLES = 67
 
 
 def held_charge(parameters, code, neuron=None):
     """Charge per spike at a loaded code, as the held deck measures it: synapse 0 held on at code 2 with the
     leak off, charge = input current x (next spike - release)."""
-    events = {cycle: (0, 1) if cycle < 13 else (0,) for cycle in range(10, HELD_CYCLES)}
+    events = {cycle: (0, 1) if cycle < 19 else (0,) for cycle in range(16, HELD_CYCLES)}
     stimulus = Stimulus(first_edge=HELD_FIRST_EDGE, cycles=HELD_CYCLES, events=events,
                         weights=(2,) + (15,) * (SYNAPSES - 1), trim_in=code, trim_load=True)
     run = simulate(parameters, stimulus, neuron)
@@ -395,7 +417,7 @@ def held_charge(parameters, code, neuron=None):
     return weight * (spikes[1] - release)
 
 
-def pattern_count(parameters, events, code, weights, leak, first_edge=21e-6, start_edge=27e-6, end=179e-6):
+def pattern_count(parameters, events, code, weights, leak, first_edge=51e-6, start_edge=63e-6, end=215e-6):
     """Spikes after ready on an event list of (cycle, synapse), cycle 0 sampled at start_edge."""
     offset = round((start_edge - first_edge) / PERIOD)
     by_edge = {}
@@ -410,7 +432,7 @@ def pattern_count(parameters, events, code, weights, leak, first_edge=21e-6, sta
 def firing_rate(parameters, code=None, neuron=None, weight=2, spikes=12):
     """Rate with synapse 0 held on at one weight and the leak off, after the search (code None) or at a
     loaded code. The rate is taken from the second spike on."""
-    cycles = 4 * TRIAL_CYCLES + CLR_CYCLES + 2
+    cycles = GUARD_CYCLES + 4 * TRIAL_CYCLES + CLR_CYCLES + 2
     period_guess = parameters.capacitance[-1] * 0.5 / max(parameters.weight_current[weight], 1e-12)
     cycles += int(spikes * period_guess / PERIOD) + 20
     events = {cycle: (0,) for cycle in range(cycles)}

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Start-up of synapse 0's full scale, on the schematic or the extracted core.
 
-The deck benches/startup.sp reads the current of synapse 0's dump load by its schematic name. An
-extracted core renumbers its devices, so this command finds the load by its nets (an NMOS diode from
-synapse 0's dump net to ground, under the core), puts its name in the deck's probe and runs the deck.
+The deck benches/startup.sp reads synapse 0's full scale as the sum of its four dump switches' currents,
+by their schematic names. An extracted core renumbers its devices, so this command finds the switches by
+their nets (bit k's unit drain to the dump line, gated by bit k's inverted enable), puts their names in
+the deck's probes and runs the deck.
 """
 
 import os
@@ -15,28 +16,43 @@ import drift
 import readback
 
 DECK = Path("benches/startup.sp")
-SCHEMATIC_DEVICE = "xn.xcore.xdac0.xdump"
 MODEL = "sg13_lv_nmos"
 CORE = "xn.xcore."
-DUMP_NET = re.compile(r"xdac0[._]dump")
+DUMP = "xn.dump"
+BITS = range(4)
+ENABLE_NET = re.compile(r"xdac0([._])enb(\d)")
 TOP_PORTS = {"vss": readback.GROUND}
+RAMP = re.compile(r"^\.param ramp = \S+$", re.M)
+HEADER_RAMP = re.compile(r"^\.param\s+ramp\s*=", re.M | re.I)
 
 
-def dump_load(devices):
-    """The one NMOS diode of synapse 0's dump net to ground under the core."""
-    found = []
+def schematic_probe(bit):
+    return f"@n.{CORE}xdac0.xsd{bit}.n{MODEL}[ids]"
+
+
+def core_net(net):
+    return net[len(CORE):] if net.startswith(CORE) else ""
+
+
+def dump_switches(devices):
+    """Synapse 0's dump switches under the core, by bit."""
+    found = {bit: [] for bit in BITS}
     for device in devices:
         if device.model != MODEL or not device.path.startswith(CORE):
             continue
-        ends = {device.drain, device.source}
-        net = device.gate[len(CORE):] if device.gate.startswith(CORE) else ""
-        if (device.gate in ends and readback.GROUND in ends and device.bulk == readback.GROUND
-                and DUMP_NET.fullmatch(net)):
-            found.append(device)
-    if len(found) != 1:
-        names = ", ".join(device.path for device in found) or "none"
-        raise ValueError(f"expected one dump load of synapse 0 under the core, found {names}")
-    return found[0]
+        enable = ENABLE_NET.fullmatch(core_net(device.gate))
+        if not enable:
+            continue
+        separator, bit = enable.group(1), int(enable.group(2))
+        drain_net = f"{CORE}xdac0{separator}d{bit}"
+        if {device.drain, device.source} == {drain_net, DUMP} and device.bulk == readback.GROUND:
+            found.setdefault(bit, []).append(device)
+    wrong = [bit for bit in BITS if len(found.get(bit, [])) != 1] + [bit for bit in found if bit not in BITS]
+    if wrong:
+        listing = "; ".join(f"bit {bit}: " + (", ".join(d.path for d in found.get(bit, [])) or "none")
+                            for bit in sorted(set(wrong)))
+        raise ValueError(f"expected one dump switch of synapse 0 for each bit under the core, found {listing}")
+    return [found[bit][0] for bit in BITS]
 
 
 def neuron_devices(netlist_text):
@@ -45,22 +61,31 @@ def neuron_devices(netlist_text):
     return devices
 
 
-def with_probe(body, device):
-    """The deck with the schematic device's probe replaced by the found device's."""
-    old = f"@n.{SCHEMATIC_DEVICE}.n{MODEL}[ids]"
-    if body.count(old) < 2:
-        raise ValueError(f"{DECK} must save and read {old}")
-    return body.replace(old, device.probe("ids"))
+def with_probes(body, switches):
+    """The deck with each schematic switch's probe replaced by the found switch's."""
+    for bit, device in zip(BITS, switches):
+        old = schematic_probe(bit)
+        if body.count(old) < 2:
+            raise ValueError(f"{DECK} must save and read {old}")
+        body = body.replace(old, device.probe("ids"))
+    return body
+
+
+def with_ramp(body, header):
+    """The deck without its own ramp time where the header sets one (signoff sim --at ramp=10u)."""
+    if len(RAMP.findall(body)) != 1:
+        raise ValueError(f"{DECK} needs one ramp parameter")
+    return RAMP.sub("", body) if HEADER_RAMP.search(header) else body
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    device = dump_load(neuron_devices(netlist.read_text()))
-    print(f"dump load of synapse 0: {device.path}")
+    switches = dump_switches(neuron_devices(netlist.read_text()))
+    print("dump switches of synapse 0: " + ", ".join(device.path for device in switches))
 
-    deck = drift.neuron_deck(DECK, header, netlist, lambda body: with_probe(body, device))
+    deck = drift.neuron_deck(DECK, header, netlist, lambda body: with_ramp(with_probes(body, switches), header))
     log = drift.run(folder, "startup", deck)
     found = drift.figures(log, ["settle_us"])
     print(f"settle_us = {found['settle_us']}")

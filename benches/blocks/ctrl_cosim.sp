@@ -21,10 +21,10 @@ rrst_n rst_n_src rst_n 1k
 crst_n rst_n 0 10f
 
 * Events after ready
-vev3 ev3_src 0 pwl(0 0 58.249u 0 58.251u {vdd} 59.249u {vdd} 59.251u 0)
+vev3 ev3_src 0 pwl(0 0 64.249u 0 64.251u {vdd} 65.249u {vdd} 65.251u 0)
 rev3 ev3_src ev3 1k
 cev3 ev3 0 10f
-vev0 ev0_src 0 pwl(0 0 60.249u 0 60.251u {vdd} 62.249u {vdd} 62.251u 0)
+vev0 ev0_src 0 pwl(0 0 66.249u 0 66.251u {vdd} 68.249u {vdd} 68.251u 0)
 rev0 ev0_src ev0 1k
 cev0 ev0 0 10f
 xev7 ev7 pin level=0
@@ -88,7 +88,7 @@ aspike over 0 0 spike fire_pulse
 .control
 * Figures
 save vdd rst_n ready trim3 trim2 trim1 trim0 sel0 sel3 clr mem th spike
-tran 10n 68u
+tran 10n 74u
 
 * Quiet measures, so the log carries only the two figures
 meas tran release when v(rst_n)=0.6 rise=1 > /dev/null

@@ -25,13 +25,16 @@ xdac7 vdd 0 ibias vcp high high high high high mem dump spf_dac
 cwbp ibias vdd 2.63p
 cwcp vcp vdd 1.47p
 
+* start-up device, which must stay off through both steps
+xstart vdd 0 ibias vcp spf_startup
+
 * bias outputs loaded as in the neuron
 xcmpb icmp icmp vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 xplsb ipls ipls vdd vdd sg13_lv_pmos w=0.15u l=10u
 vleak ileak 0 0.45
 
 .option method=gear reltol=1e-4 rshunt=1e12
-.save i(vout0) v(ibias) v(vcp)
+.save i(vout0) v(ibias) v(vcp) v(xstart.kick)
 .tran 20n 90u 0 100n
 .control
 run
@@ -57,7 +60,10 @@ meas tran t_down when err_down=$&band cross=last from=50u to=90u
 let settle_up_us = (t_up - 10e-6)*1e6
 let settle_down_us = (t_down - 50e-6)*1e6
 let full_scale_na = i_low*1e9
+meas tran kick_max max v(xstart.kick) from=0 to=90u
+let startup_kick_mv = kick_max*1e3
 echo full_scale_na = $&full_scale_na
+echo startup_kick_mv = $&startup_kick_mv
 echo step_ratio_error_pct = $&ratio_pct
 echo overshoot_up_pct = $&overshoot_up_pct
 echo overshoot_down_pct = $&overshoot_down_pct

@@ -105,6 +105,7 @@ module spf_ctrl_reset_tb;
 
   // Spike pulses during a search, one in each trial's delivery
   task automatic spike_pulses(input int count);
+    repeat (6) @(posedge clk);
     repeat (count) begin
       repeat (12) @(posedge clk);
       #300 spike = 1'b1;
@@ -136,14 +137,14 @@ module spf_ctrl_reset_tb;
     release_reset(1'b0, 4'd0);
     fork
       spike_pulses(3);
-      run_until_ready(53);
+      run_until_ready(59);
     join
 
     // Reset in run mode, then a loaded trim
     #300 assert_reset("reset in run mode");
     repeat (5) @(posedge clk);
     release_reset(1'b1, 4'd6);
-    run_until_ready(5);
+    run_until_ready(11);
 
     // Short reset pulse between two clock edges
     @(posedge clk);
@@ -160,7 +161,7 @@ module spf_ctrl_reset_tb;
     release_reset(1'b0, 4'd0);
     fork
       spike_pulses(2);
-      run_until_ready(53);
+      run_until_ready(59);
     join
 
     $display("check points = %0d", check_points);

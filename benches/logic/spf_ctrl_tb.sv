@@ -5,6 +5,7 @@
 module spf_ctrl_tb;
 
   localparam int N_REF = 4;
+  localparam int GUARD_CYCLES = 6;
   localparam real PERIOD_NS = 1000.0;
   localparam real Q_REF_FC = N_REF * 15 * 20.0;
 
@@ -131,6 +132,12 @@ module spf_ctrl_tb;
     @(negedge clk);
     check_reset_outputs("cycle 0 of the search");
 
+    // spike low since release: two synchroniser cycles and four quiet ones
+    for (int n = 1; n <= GUARD_CYCLES; n++) begin
+      @(negedge clk);
+      check_cycle(n, 8, 1'b1, 1'b0);
+    end
+
     for (int t = 0; t < 4; t++) begin
       code = kept | (8 >> t);
       fired = fires(code);
@@ -138,7 +145,7 @@ module spf_ctrl_tb;
       for (int p = 0; p < 12; p++) begin
         @(negedge clk);
         if (t == late_trial && p == 4) neuron.late_armed = 1'b1;
-        check_cycle(1 + 12 * t + p, code, p < 4, p >= 4 && p < 4 + N_REF);
+        check_cycle(1 + GUARD_CYCLES + 12 * t + p, code, p < 4, p >= 4 && p < 4 + N_REF);
       end
       if (t == late_trial) begin
         if (neuron.late_armed) fail($sformatf("%s: trial %0d never tripped", label, t));
@@ -147,7 +154,7 @@ module spf_ctrl_tb;
       if (fired && (t != late_trial || late_counts) && !miss_mask[t]) kept = code;
     end
 
-    for (int n = 49; n < 53; n++) begin
+    for (int n = 49 + GUARD_CYCLES; n < 53 + GUARD_CYCLES; n++) begin
       @(negedge clk);
       if (clr !== 1'b1 || ready !== 1'b0 || sel !== '0 || trim !== 4'(kept))
         fail($sformatf("cycle %0d: clr %b ready %b sel %b trim %0d after the search", n, clr,
@@ -156,8 +163,8 @@ module spf_ctrl_tb;
 
     @(negedge clk);
     if (ready !== 1'b1 || clr !== 1'b0 || sel !== '0 || code0 !== w0 || leak_en !== leak)
-      fail($sformatf("cycle 53: ready %b clr %b sel %b code0 %0d leak_en %0d", ready, clr, sel,
-                     code0, leak_en));
+      fail($sformatf("cycle %0d: ready %b clr %b sel %b code0 %0d leak_en %0d", 53 + GUARD_CYCLES,
+                     ready, clr, sel, code0, leak_en));
     if ($realtime < neuron.hold_until_ns) fail("membrane still held when ready rises");
 
     if (late_trial < 0 && miss_mask == 0 && kept != arithmetic_code())
@@ -187,22 +194,63 @@ module spf_ctrl_tb;
 
     @(negedge clk);
     check_reset_outputs("cycle 0 of the load");
-    for (int n = 1; n <= 8; n++) begin
+    for (int n = 1; n <= 8 + GUARD_CYCLES; n++) begin
       @(negedge clk);
       if (n == 1) trim_load = 1'b0;
       if (n == 4) ev = '0;
       if (ready_cycle < 0 && ready === 1'b1) ready_cycle = n;
       if (trim !== 4'(code))
         fail($sformatf("load cycle %0d: trim %0d, expected %0d", n, trim, code));
-      if (clr !== (n <= 4)) fail($sformatf("load cycle %0d: clr %b", n, clr));
-      if (n <= 4 && (sel !== '0 || leak_en !== '0 || code0 !== 4'd15))
+      if (clr !== (n <= 4 + GUARD_CYCLES)) fail($sformatf("load cycle %0d: clr %b", n, clr));
+      if (n <= 4 + GUARD_CYCLES && (sel !== '0 || leak_en !== '0 || code0 !== 4'd15))
         fail($sformatf("load cycle %0d: sel %b leak_en %0d code0 %0d before ready", n, sel,
                        leak_en, code0));
     end
-    if (ready_cycle != 5)
-      fail($sformatf("load of %0d: ready at cycle %0d, expected 5", code, ready_cycle));
+    if (ready_cycle != 5 + GUARD_CYCLES)
+      fail($sformatf("load of %0d: ready at cycle %0d, expected %0d", code, ready_cycle,
+                     5 + GUARD_CYCLES));
     if (neuron.spikes != first_spikes) fail("the load delivered charge and fired the neuron");
     $display("trim_load %2d: trim %2d, ready at cycle %0d", code, trim, ready_cycle);
+    ev = '0;
+  endtask
+
+  // Spike held high at release
+  // The first delivery, or ready with trim_load, must wait until spike has
+  // been low for the guard after it falls. A spike that rises again during
+  // the guard (blip_cycle > 0) restarts the count.
+  task automatic run_held_spike(input bit load, input int high_cycles, input int blip_cycle);
+    int low_from;
+    int start_cycle = -1;
+    int expected;
+    string what = load ? "ready" : "delivery";
+    string blip = blip_cycle > 0 ? ", then a blip" : "";
+    assert_reset();
+    force spike = 1'b1;
+    ev = 8'hff;
+    trim_in = 4'd6;
+    release_reset(load);
+    low_from = high_cycles;
+    @(negedge clk);
+    for (int n = 1; n <= high_cycles + 3 * GUARD_CYCLES + 8; n++) begin
+      @(negedge clk);
+      if (n == 1) trim_load = 1'b0;
+      if (n == high_cycles) release spike;
+      if (blip_cycle > 0 && n == high_cycles + blip_cycle) begin
+        force spike = 1'b1;
+        #700 release spike;
+        low_from = n + 1;
+      end
+      if (start_cycle < 0 && (load ? ready === 1'b1 : sel[0] === 1'b1)) start_cycle = n;
+      if (start_cycle < 0 && (clr !== 1'b1 || ready !== 1'b0 || sel !== '0))
+        fail($sformatf("held spike, cycle %0d: clr %b ready %b sel %b before the %s", n, clr,
+                       ready, sel, what));
+    end
+    expected = low_from + GUARD_CYCLES + 5;
+    if (start_cycle != expected)
+      fail($sformatf("spike held %0d cycles%s: %s at cycle %0d, expected %0d", high_cycles, blip,
+                     what, start_cycle, expected));
+    else
+      $display("spike held %0d cycles%s: %s at cycle %0d", high_cycles, blip, what, start_cycle);
     ev = '0;
   endtask
 
@@ -339,6 +387,12 @@ module spf_ctrl_tb;
     // Loaded trim
     for (int code = 0; code < 16; code += 5) run_load(code);
 
+    // Spike still high from power-up when rst_n rises
+    run_held_spike(1'b0, 10, 0);
+    run_held_spike(1'b1, 10, 0);
+    run_held_spike(1'b1, 7, 3);
+    run_held_spike(1'b0, 7, 2);
+
     run_events();
 
     // Reset during the search, once in clr and once in delivery
@@ -346,13 +400,13 @@ module spf_ctrl_tb;
     run_search(scale_for(10.5), -1, 1'b0, 4'b0000, "before the reset");
     assert_reset();
     release_reset(1'b0);
-    repeat (14) @(posedge clk);
+    repeat (14 + GUARD_CYCLES) @(posedge clk);
     #300 reset_now("reset during clr");
     run_search(scale_for(10.5), -1, 1'b0, 4'b0000, "search after reset in clr");
     ev = 8'hff;
     assert_reset();
     release_reset(1'b0);
-    repeat (18) @(posedge clk);
+    repeat (18 + GUARD_CYCLES) @(posedge clk);
     #300;
     if (sel !== 8'd1) fail("reset test did not land in a delivery");
     reset_now("reset during delivery");

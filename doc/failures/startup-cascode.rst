@@ -16,6 +16,7 @@ copy turns on, pulls vcp down, and the full scale overshoots by 48% at 22 us bef
 line's time constant of about 5 us. On the extracted core at tt it carries under 1 nA until 16 us and overshoots
 by 61% at 25 us.
 
-Fix: none in the circuit yet. The row is met at every corner with at least 3.4 us to spare, and the datasheet
-asks for 50 us between the supply and the release of rst_n. A start-up device that holds vcp low until the
-plain copy carries current would remove the wait for the bench sink to slew vbp.
+Fix: the start-up cell spf_startup sits on both gate lines of the neuron. It pulls vbp and vcp down with a
+limited current until a plain copy of the master conducts, then turns itself off. On the schematic, with the
+wire loads of synapses 1 to 7, the row reads 26.7, 24.6 and 22.7 us at tt, ss_cold and ff_hot after a 5 us
+ramp.

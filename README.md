@@ -70,10 +70,12 @@ rides on two units of synapse 0 while the trim used all fifteen (about 0.8%); th
 arithmetic. The logic has its own testbench around a behavioural neuron in `benches/logic`, and
 `tools/flow.py` runs it through the stock OpenROAD flow.
 
-The startup bench (`tools/startup.py`) finds synapse 0's dump load by its nets in the netlist it is given, as
-the readback finds its stacks, and runs `benches/startup.sp` with that device's current. The start-up takes
-most of the 50 us because the cascode line rides up with the supply and the master waits for the bench current
-to slew its gate line (`doc/failures/startup-cascode.rst`); the margin is 3.4 us at ss_cold. The dac bench of
+The startup bench (`tools/startup.py`) finds synapse 0's four dump switches by their nets in the netlist it is
+given, as the readback finds its stacks, and runs `benches/startup.sp` with the sum of their currents. Both gate
+lines ride up with the supply, so the start-up cell `spf_startup` pulls them down until a plain copy of the
+master conducts (`doc/failures/startup-cascode.rst`). On the schematic the row reads 26.7, 24.6 and 22.7 us at
+tt, ss_cold and ff_hot after a 5 us ramp, and 20.8, 22.8 and 26.6 us after a 10 us ramp; the startup row of the
+table above is from the CI run before the cell was added. The dac bench of
 `signoff/spenfire.toml` (`benches/dac_synapses.sp`) reads synapse 0's DAC in the extracted core and one spf_dac
 schematic, as synapses 1 to 7 have it, and takes the worse INL of the two (`doc/failures/dac-coverage.rst`).
 
