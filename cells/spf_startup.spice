@@ -9,8 +9,8 @@ xs3 sense vbp s2 vdd sg13_lv_pmos w=0.3u l=10u
 
 * sense holds low through the ramp
 * 37 fF keeps sense low against the copy's drain and the inverter gate, which couple it to vdd. It also
-* sets the charge (about 20 fC) that the copy must deliver before the pulldowns let go. At 3 by 3 um
-* the copy released vbp early at ff_hot and left the master 21% short at the end of a 5 us ramp.
+* sets the charge (about 20 fC) that the copy must deliver before the pulldowns let go. A 3 by 3 um cap
+* with 10 um pulldowns released vbp early at ff_hot and left the master 21% short after a 5 us ramp.
 xcs sense vss cap_cmim w=5u l=5u
 
 * kick is on until the copy conducts
@@ -18,8 +18,8 @@ xip kick sense vdd vdd sg13_lv_pmos w=0.15u l=0.5u
 xin kick sense vss vss sg13_lv_nmos w=0.15u l=0.5u
 
 * current-limited pulldowns
-* Long and narrow, so vbp is pulled with well under a microamp and cannot run far below its final value
-* before the copy releases it. The vcp device is shorter because the cascode chain must be taken down
+* Long and narrow, so vbp is pulled with about 1 uA (0.8 to 1.3 uA over the corners) and cannot run far
+* below its final value before the copy releases it. The vcp device is shorter because the cascode chain must be taken down
 * as well, or the master stays off behind its cascode.
 xdb vbp kick tail vss sg13_lv_nmos w=0.15u l=20u
 xdc vcp kick tail vss sg13_lv_nmos w=0.15u l=15u
