@@ -252,6 +252,21 @@ def test_off_switch_is_listed_but_not_judged():
     assert "off" in readback.describe(next(r for r in readings if r.name == "xn.xsd"))
 
 
+def test_an_off_copy_is_listed_but_a_dac_stack_without_current_fails():
+    weights = readback.weight_devices(toy_devices("readback_schematic.spice"), TOP_NETS)
+    vectors = toy_vectors(weights, {"xn.xso": 1.0, "xn.xsd": 0.0})
+    copy = weights.roles["copy"][0] if weights.roles["copy"] else weights.roles["cascode bias"][0]
+    for device in copy.segments:
+        vectors[device.probe("ids")] = 4e-11
+    readings = readback.read_state(weights, vectors)
+    off = next(r for r in readings if r.name == copy.name())
+    assert off.gmid is None and "off" in readback.describe(off)
+    for device in weights.roles["dac"][0].segments:
+        vectors[device.probe("ids")] = 4e-11
+    with pytest.raises(ValueError, match="carries no current"):
+        readback.read_state(weights, vectors)
+
+
 def reading(role, gmid, margin=0.2, current=2e-8, cascode=True, name="x"):
     return readback.Reading(role, name, cascode, gmid, (), margin, current)
 

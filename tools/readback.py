@@ -19,6 +19,8 @@ SUPPLY = "vdd"
 GROUND = "0"
 MASTER_GATE = "ibias"
 HOLD = 0.42
+# a copy that carries less than this is off (the start-up cell's sense copy once it has let go)
+OFF_CURRENT = 1e-9
 MOS = re.compile(r"sg13_(lv|hv)_([np])mos")
 KIT_DEVICE = re.compile(r"sg13_\w+|npn13g2\w*|pnpmpa|rsil|rppd|rhigh|cap_\w*cmim|rfcmim|[np]tap1|dp?antenna|"
                         r"nmoscl_\d|schottky_nbl1|isolbox|bondpad")
@@ -420,12 +422,19 @@ class Reading:
 
 
 def read_state(weights, vectors):
-    """Every weight stack and steering switch at one operating point. An off switch has no gm/ID."""
+    """Every weight stack and steering switch at one operating point. An off switch or an off copy has no
+    gm/ID. A master, DAC or reference stack must carry current."""
     readings = []
     for role, stacks in weights.roles.items():
         for stack in sorted(stacks, key=lambda stack: natural(stack.name())):
             segments = [segment_values(vectors, device) for device in stack.segments]
             drain_end = segments[-1]
+            if max(abs(segment["ids"]) for segment in segments) < OFF_CURRENT:
+                if role in ("master", "dac", "reference"):
+                    raise ValueError(f"the {role} stack {stack.name()} carries no current")
+                readings.append(Reading(role, stack.name(), stack.gate == weights.cascode_gate,
+                                        current=abs(drain_end["ids"])))
+                continue
             readings.append(Reading(role, stack.name(), stack.gate == weights.cascode_gate, stack_gmid(segments),
                                     tuple(map(segment_gmid, segments)), drain_end["vds"] - drain_end["vdss"],
                                     abs(drain_end["ids"])))
@@ -475,6 +484,8 @@ def describe(reading):
     if reading.role == "switch":
         return f"switch {reading.name} " + ("off" if reading.gmid is None else f"on, gm/ID {reading.gmid:.3f}")
     part = "cascode" if reading.cascode else "source"
+    if reading.gmid is None:
+        return f"{reading.role} {part} {reading.name}: off, {reading.current * 1e12:.1f} pA"
     segments = " ".join(f"{value:.3f}" for value in reading.segment_gmids)
     return (f"{reading.role} {part} {reading.name}: gm/ID {reading.gmid:.3f} (segments {segments}), "
             f"{reading.current * 1e9:.3f} nA, drain-end margin {reading.margin * 1e3:.1f} mV")
