@@ -38,7 +38,8 @@ Pins
    * - vrst
      - in
      - 0.10 V
-     - reset and rest level, sinks the reset charge, the leak and 20 nA of leak reference current
+     - reset and rest level, sinks the reset charge, the leak and 20 nA of leak reference current; the off
+       trim plates' switches return to it
    * - clk
      - in
      - 1 MHz CMOS
@@ -115,6 +116,56 @@ The spike output is high for about 20 us after the supply comes up, while the pu
 capacitors charge for the first time (trim deck at tt, in the plot below). The logic is in reset then and
 ignores it, and a user of spike should ignore it until ready rises. The logic's own wait for a quiet spike
 covers this hold only, not the bias, which the 50 us wait covers.
+
+Membrane at rest
+----------------
+
+Every DAC steers each unit either onto the membrane or onto the dump line, which the eight DACs share. An idle
+neuron with full weights sends up to 2.4 uA down the dump line, and the 32 off output switches then sit between
+the dump line and the membrane. If the two differ, those switches leak into the membrane: with the first DACs'
+own dump diodes near 0.17 V, 2.49 nA flowed into a membrane at vrst at ff_hot, enough to lift the membrane
+near the dump level in a millisecond. The follower (spf_follower) now holds the dump line at the membrane's
+voltage. A PMOS-input amplifier drives an NMOS sink on the dump line, with a Miller capacitor from the line to
+the sink's gate, and eleven 20 nA copies keep 0.22 uA in the sink when no synapse dumps, which the phase
+margin needs at low dump current. Each output switch also has a minimum-length segment in series, whose halo
+cuts its off leakage about tenfold.
+
+The pair's output side is 7% wider, so the dump line sits about 2 mV below the membrane. At ff_hot the
+comparator's input and the follower's own pair push about 20 pA of gate current into the membrane, and the off
+switches take it back out at that offset. The memleak deck holds the membrane at vrst with every DAC idle at
+full weight and the leak off, and reads the current into it, with six fixed-seed mismatch samples of the whole
+neuron (``signoff sim signoff/spenfire.toml memleak --corner tt,ss_cold,ff_hot --samples 6`` on commit
+1837374, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Current into a membrane at vrst, nominal and the range of 6 samples (pA)
+     - 30 either sign
+     - 6.9; 6.3 to 7.4
+     - 2.3; 2.0 to 2.5
+     - 12.1; -9.5 to 19.2
+   * - Largest current while the held membrane is swept up to vref less 20 mV (pA)
+     - printed
+     - 7.4
+     - 2.5
+     - -67.6
+
+Above vrst at ff_hot the reset switch dominates. It leaks about 62 pA out of a membrane at 0.38 V, which a
+slow ramp reads as extra capacitance (see Open items). Left free for 1 ms after a reset at ff_hot with the leak
+off and trim code 12, the whole neuron's membrane drifts up by 2.8 mV, and the next spike then takes 1.05% less
+charge than a spike in steady firing at 40 nA (``make rest`` on commit f5c07de, extracted core). Before the
+follower the same rest cost about 22%.
+
+The off trim plates hold their charge too. Each trim switch is a stack of four minimum-length segments whose
+source is at vrst rather than vss, so an off switch sees a negative gate drive and the body effect. At ff_hot
+the capacitance of a code differs by at most 1.18% between a 10 us and a 1 ms ramp (code 0, all four plates
+off), against 10.6% at code 11 before.
 
 Performance
 -----------
@@ -264,10 +315,13 @@ is the stack's own sensitivity to its gate, with its source and drain held:
 The readback computes it from the id, gm, gds and gmb of the stack's segments at the operating point, ordered
 from the source end, and prints each segment's own figure beside it. A segment's own figure is not judged. The
 drain-end segment carries the whole current at a fraction of the stack's length, so it reads high. The master
-and the leak reference use the same unit, and the on steering switches are judged as single devices.
+and the leak reference use the same unit. An on steering switch is judged too, and an output switch with its
+minimum-length segment in series is one stack. Copies that carry no current (the start-up cell's sense copy
+once it has let go) and off switches are listed as off and not judged.
 
 The worst case is ss_cold at 0 C and 1.08 V with every DAC delivering code 15 into a membrane held at 0.42 V.
-There the readback of the extracted core (run of ``.ci/run`` on commit 5de7d6d) reads:
+There the readback of the extracted core (``signoff sim signoff/spenfire.toml readback --corner
+tt,ss_cold,ff_hot`` on commit 1837374) reads:
 
 .. list-table::
    :header-rows: 1
@@ -281,15 +335,16 @@ There the readback of the extracted core (run of ``.ci/run`` on commit 5de7d6d) 
      - 6.35, 8.21, 15.32
      - 69.2
    * - DAC cascode stack
-     - 10.30
-     - 7.39, 15.97
-     - 166.6
-   * - on output switch (one device)
-     - 4.96
+     - 10.31
+     - 7.41, 16.00
+     -
+   * - on output switch and its segment
+     - 9.75
      -
      -
 
-The largest stack figure of the whole run is 10.43 per volt (tt, 0 C, 1.08 V). The master's cascode falls 150 mV
+The largest stack figure of the whole run is 10.44 per volt (tt, 0 C, 1.08 V), and the largest switch figure
+10.04. The master's cascode falls 150 mV
 below its saturation voltage at ff_hot, 70 C and 1.32 V. It sits inside the master's diode loop, so the copy
 moves by 0.059% at most there, which the readback prints as the master's copy error. This is accepted (see
 ``doc/failures/master-cascode.rst``).
@@ -698,8 +753,9 @@ spf_core holds the master (10 units), the cascode bias branch, the NMOS bias cop
 device generators: 27 unit columns (10 master units, 15 DAC units, the reference and the leak unit) stand in
 mirror-symmetric order about the middle DAC unit, between two dummy columns at each end, under straight gate
 lines in one n-well, with substrate ties along every NMOS row, over a strip of the steering switches, the gating
-logic, the cascode bias branch and the NMOS copies. The other synapses, the integrator, the comparator and the
-pulse generator are not drawn yet.
+logic, the cascode bias branch and the NMOS copies. Each output switch has its minimum-length segment beside
+it, and the dump line leaves the cell on Metal2 at its right edge as the port dump. The other synapses, the
+integrator, the follower, the comparator, the pulse generator and the start-up cell are not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -709,15 +765,15 @@ pulse generator are not drawn yet.
      - Source
    * - Area
      - 18,029 um2
-     - ``signoff/spf_core.toml``, run of ``.ci/run`` on commit 5de7d6d
+     - ``signoff run signoff/spf_core.toml`` on commit 0fbc75c
    * - DRC and LVS
      - clean, netlists match
      - the same run
    * - DAC INL on the extracted core, worst of 16 samples (tt, ss_cold, ff_hot)
-     - 0.050, 0.053, 0.060 LSB (limit 0.5)
+     - 0.056, 0.059, 0.067 LSB (limit 0.5)
      - the same run
    * - LU.b, largest distance from an N+ area outside a well to a substrate tie
-     - 0.975 um (rule 20, margin 19.025 um)
+     - 0.690 um (rule 20, margin 19.310 um)
      - ``python3 tools/rule_margins.py build/gds/spf_core.gds``
    * - Space beside a wide line, worst margin over Metal1 to TopMetal2
      - 0.460 um (Metal1, 0.680 um against 0.22 um beside lines wider than 0.3 um)
@@ -730,13 +786,28 @@ The layout of spf_core, drawn by ``tools/plot_layout.py`` from the GDS that ``ma
 Open items
 ----------
 
-Only spf_core is drawn. The integrator, the comparator, the pulse generator and synapses 1 to 7 are simulated
-as schematics with estimated wire loads. The analog top holds 1,186 transistors (each m of a kit device
-counted), 86 more than the 1,100 budgeted, mostly because the three-segment source stack adds one device to
-each of the 132 units of the mirror, the DACs, the reference and the leak.
+Only spf_core is drawn. The integrator, the follower, the comparator, the pulse generator, the start-up cell
+and synapses 1 to 7 are simulated as schematics with estimated wire loads, and their start-up and rest figures
+come from those schematics. The analog top holds 1,282 transistors (each m of a kit device counted), 182 more
+than the 1,100 budgeted. The three-segment source stack adds one device to each of the 132 units, the follower
+adds 51, the output switches' segments 32 and the start-up cell 9.
 
-spf_startup is a schematic with no layout yet, and its start-up figures come from the schematic only. It
-will be drawn with the top assembly.
+The integrator's largest step between adjacent trim codes reads 3.31 to 3.34% on the schematic, against the 3%
+that its own limits file sets once it is drawn. The step from code 0 to code 1 is one unit on the 30-unit base,
+so it exceeds 3% by the plan's arithmetic, whatever the layout.
 
-The firing-rate spread of the modelled population after the trim is 1.06 to 1.30%, over the stretch limit of
-1%, for the reasons given under Model. Every whole-neuron deck now releases rst_n at 50.25 us.
+At ff_hot the reset switch leaks about 62 pA out of a membrane near 0.38 V, so a ramp of 1 ms reads up to 6.1%
+more capacitance than a 10 us ramp before that current is taken out, and the charge per spike at very low input
+rates is higher by about as much. Its source is at vrst and its gate at vss, so only a longer or stacked switch
+would cut it, at the cost of the 2 kOhm that the hold drop needs.
+
+The follower's phase margin is 45.9 to 47.1 degrees on the schematic at 20 nA of dump current, close to its
+limit of 45, and the wiring of a drawn follower will lower it. It comes back to within 2 mV of the membrane
+1.23 to 1.30 us after a reset, with 1.7 to 2.5 mV left at the end of the shortest hold (1.2 us).
+
+When off, the start-up cell's sense copy draws about 39 pA of gate current from vbp at ff_hot, 0.02% of the
+master's 200 nA, which moves every weight by as much.
+
+The charge per spike against input rate, the model's currents, the modelled yield of a large population and
+CI's 30-minute aim are not done yet. The firing-rate spread of the modelled population after the trim is 1.06
+to 1.30%, over the stretch limit of 1%, for the reasons given under Model.

@@ -142,3 +142,111 @@ came from a second reading of the plan (R1 and R2).
      - none, the copy ratio moves by less than 0.05%
      - Accepted. The readback prints the master's copy error.
      - ``readback`` at ff_hot, 70 C
+
+Review of the complete design
+-----------------------------
+
+Once every row was met, the netlists, benches, model and layout were read again as a sensor designer uses the
+neuron, with short runs on copies of the design and the waveforms of the clean-clone CI run of commit be988c0.
+The findings are D1 to D8 (design), L1 to L10 (layout) and P1 to P5 (the plan's next step).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - #
+     - Finding
+     - Fix
+     - Test or run
+   * - D1
+     - The trim deck released rst_n at 20 us, before the datasheet's 50 us. Spike was still high from
+       power-up and the bias still overshooting, so the first trial's membrane reached 0.302 V at tt and
+       0.105 V at ss_cold and bit 3 was dropped whatever the capacitor.
+     - Start-up device on vbp (spf_startup). Every bench releases rst_n at 50.25 us. The search starts only
+       once spike has been low for four cycles in a row, on the trim_load path too.
+     - The trim deck prints the membrane at the end of each trial's delivery (at tt 394.8, 404.2, 404.0 and 402.7 mV at the peak of the four deliveries, nominal run on commit 1837374). The logic bench has
+       cases for a spike high at release and for trim_load. ``make trim-mc30`` with its code histogram
+       (README).
+   * - D2
+     - The 32 off output switches of the idle DACs pushed 2.49 nA into a membrane at 0.1 V at ff_hot, so the
+       membrane rested near 0.17 V and the charge after a 1 ms rest read about 22% low.
+     - spf_follower holds the shared dump line at the membrane's voltage, and each output switch has a
+       minimum-length segment in series.
+     - ``memleak`` at every corner with six fixed-seed samples (6.3 to 7.4 pA at tt, 2.0 to 2.5 pA at ss_cold and -9.5 to 19.2 pA at ff_hot); ``make rest`` outside CI
+       (2.8 mV of drift and 1.05% less charge for the next spike at ff_hot).
+   * - D3
+     - The off trim plates floated behind leaky switches, so at ff_hot a 1 ms ramp saw 10.6% more
+       capacitance than a 10 us ramp.
+     - Each trim switch is a stack of four minimum-length segments with its source at vrst, so an off switch sees a negative gate drive.
+     - ``integ`` block bench, every code from a 10 us and a 1 ms ramp at every corner (at most 1.18% at ff_hot, code 0).
+   * - D4
+     - Six samples a corner cannot show a tail of a few tenths of a percent.
+     - Open: the population bench is to print the trimmed charge of 1,000 modelled neurons a corner.
+     - none yet
+   * - D5
+     - The model takes its weight currents from spf_core alone, and model_qspike compares current times
+       interval on both sides, so an error in the modelled current cancels.
+     - Open: currents from the whole neuron, and the interval and code of both sides printed.
+     - none yet
+   * - D6
+     - Charge delivered during the comparator's delay is lost at reset, about +3.8% at 1.2 uA of input.
+     - Open: the charge against input current is to be measured and stated.
+     - none yet
+   * - D7
+     - A reset shorter than the datasheet's wait decides bit 3 on a partial delivery, and the 50 us wait
+       had 3.4 us to spare at ss_cold.
+     - Start-up device; the datasheet's wait is set from the startup row with its margin stated.
+     - ``startup`` row at every corner (26.7, 22.3 and 20.6 us at tt, ss_cold and ff_hot after a 5 us ramp, extracted core); a 10 us ramp outside CI (20.8, 22.8 and 26.6 us on the schematic).
+   * - D8
+     - Comments and notes said more than was run.
+     - The output switch's comment gives its off leakage, the mirror's headroom comment names the
+       dac_headroom run, the comparator-bias note describes the cascoded copies that are built, and the
+       README and this table cite the 30-sample run for what it showed.
+     - reading
+   * - L1
+     - The drain tracks of bits 3 to 0 ran side by side, so the charge that moved them at an event was 7.9,
+       39.7, 65 and 64 fF at codes 1, 2, 4 and 8 (per-event INL up to 0.44 LSB).
+     - The follower holds the dump line at the membrane's level, so the drains no longer swing. Spacing or
+       shielding the tracks is left for the core's redraw.
+     - ``make event-charge`` on the extracted core (INL of the charge per event 0.009 to 0.018 LSB from a membrane at 0.1 V and 0.005 to 0.011 LSB at 0.35 V).
+   * - L2
+     - vbp carries about 25 fF and vcp 14 fF of wiring a unit in the extracted core.
+     - spf_neuron's wire loads for synapses 1 to 7 take 2.63 pF on vbp and 1.47 pF on vcp.
+     - ``startup`` row with those loads
+   * - L3 to L6, L8, L10
+     - Ports inside the cell, out0 beside dump, no p+ ring, shared logic rails, no nofill markers, generator
+       offsets typed by hand.
+     - Open: the core's redraw.
+     - none yet
+   * - L7
+     - 82 of the 307 extracted devices are dummies, simulated in every run.
+     - Kept as drawn.
+     - counted in the README's CPU table
+   * - L9
+     - The core's 8:1 shape suits only a bottom row of the DAC block.
+     - Synapse rows go above the core at its width.
+     - none needed until the top assembly
+   * - P1
+     - Each millivolt of dump-to-membrane offset moves about 88 pA through the 32 off switches at ff_hot.
+     - A minimum-length segment in series with each output switch, and a follower with an offset of about
+       -2 mV, skewed on purpose so the off switches take back the gate current that the comparator and the
+       follower's pair push into the membrane at ff_hot.
+     - ``memleak`` with the follower's mismatch, both signs
+   * - P2
+     - With the off plates on its output the follower would slew 0.3 V after every reset for 4 to 7 us.
+     - The follower's load is the dump line alone, and it is within 2.5 mV of the membrane at the end of the
+       shortest hold.
+     - ``follower`` block bench (back within 2 mV 1.23 to 1.30 us after the step, 1.7 to 2.5 mV left at
+       1.2 us); trim deck
+   * - P3
+     - vbp rides up with the supply, and an ideal pulldown on vcp alone gave 32 to 40 us.
+     - The start-up device acts on vbp.
+     - ``startup`` row; trim with rst_n at the datasheet's wait
+   * - P4
+     - Trim, pattern and drift alone take about 260 CPU-minutes, and the later rst_n adds more.
+     - Open: the cuts are not made yet.
+     - CPU table in the README
+   * - P5
+     - A held membrane swept to 0.40 V trips the comparator and the reset in a DC solution.
+     - The rest current is judged. The sweep stops at vref less 20 mV and is printed.
+     - ``memleak`` (largest value -67.6 pA at ff_hot, from the reset switch)

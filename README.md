@@ -85,7 +85,9 @@ multiplier, which moves the model's threshold and noise (idle_current), a decisi
 `rtl/spf_ctrl.sv` (logic_bench), and a unit drain on the wrong track in the layout script, which the LVS of
 `signoff/spf_core.toml` catches. With the comparator patch applied to a copy of commit 6419224, `signoff sim signoff/spenfire.toml
 cmpnoise --corner tt` read a trip point of 391.5 mV and 110 uV of noise, against 400.0 mV and 234 uV without
-it, and the idle deck read 15.19 uA. `signoff/pending` is empty.
+it, and the idle deck read 15.19 uA. `signoff/pending` lists the three blocks whose locked limits files wait
+for their layout (the integrator, the follower and the comparator), with the state of each block's row on the
+schematic.
 
 ### Schematic against extracted core
 
@@ -116,6 +118,30 @@ few neurons outside it. By the trim's arithmetic the search removes the capacito
 own full-scale error, against which it trims, and it leaves up to one step of the trim code; the run does not
 break the spread down by cause.
 
+## In use
+
+A sensor holds the neuron at rest for long stretches, powers it up cold and feeds it at any rate, so three
+things are built for that use beyond the continuous 40 nA of the trim deck.
+
+At power-up both gate lines of the weight mirror ride up with the supply. The start-up cell (`spf_startup`)
+pulls them down with about 1 uA until a plain copy of the master conducts, then turns itself off for good.
+Synapse 0's full scale settles within 0.3% 20.6 to 26.7 us after a 5 us supply ramp at the three corners on the
+extracted core (startup bench, schematic of the other blocks) and 20.8 to 26.6 us after a 10 us ramp on the
+schematic. rst_n must stay low for 50 us after vdd and ibias are up, which leaves at least 23 us to spare, and
+every bench releases it at 50.25 us. The logic also waits for spike to be low for four cycles after rst_n
+rises, because the pulse generator holds spike high for about 20 us after power-up. Each trial of the search
+now delivers its full charge. At tt the membrane peaks at 394.8, 404.2, 404.0 and 402.7 mV in the four trials,
+where the first trial of the earlier design stopped at 302 mV.
+
+At rest the idle DACs dump their current onto a line that the follower (`spf_follower`) holds at the
+membrane's voltage, so the 32 off output switches have almost nothing across them. The memleak deck reads the
+current into a membrane held at vrst with every DAC idle at full weight: -9.5 to 19.2 pA at ff_hot over six
+mismatch samples, against 2.49 nA before the follower. `make rest` at ff_hot reads 2.8 mV of drift in 1 ms and
+a next spike 1.05% lighter than one in steady firing (about 22% before). The follower adds 0.28 uA to the idle
+current. The off trim plates now hold their charge, so a 1 ms ramp sees at most 1.18% more capacitance than a
+10 us ramp at ff_hot (10.6% before). The reset switch's own leakage at ff_hot is still seen by slow ramps, and
+the charge per spike against input rate is not measured yet (`doc/datasheet.rst`, Open items).
+
 ## Running it
 
 The main job runs the 100-event pattern on the whole neuron at the typical corner, with the model's block runs
@@ -130,9 +156,12 @@ The tests build the logic, the generated decks and the layout, run pytest, and r
 
 `.ci/run` installs what the tests use and then runs `make test`. The datasheet's plots are drawn by hand with
 matplotlib, which CI does not install, by `python3 tools/plot_datasheet.py build/signoff/spenfire/spec` after a
-whole `signoff run`. Two targets run outside CI: `make trim-mc30`
-runs the trim deck with 30 fixed-seed mismatch samples at tt, and `make crossings` runs every block bench at
-the four corner crossings of `signoff/crossings.toml` (results in `doc/crossings.rst`).
+whole `signoff run`. Four targets run outside CI. `make trim-mc30` runs the trim deck with 30 fixed-seed
+mismatch samples at tt, and `make crossings` runs every block bench at the four corner crossings of
+`signoff/crossings.toml` (results in `doc/crossings.rst`). `make rest` leaves the whole neuron free for 1 ms
+after a reset at ff_hot with the leak off and prints the rest drift and the next spike's charge against a spike
+in steady firing. `make event-charge` delivers one event at each code onto a membrane held at 0.1 V and at
+0.35 V on the extracted core and prints the charge per event and its INL.
 
 ## CI time
 
