@@ -51,7 +51,9 @@ xwk w1_3 w1_2 w1_1 w1_0 w2_3 w2_2 w2_1 w2_0 w3_3 w3_2 w3_1 w3_0 w4_3 w4_2 w4_1 w
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(ready) v(mem) v(vrst) v(spike) v(xn.rst) v(sel0) v(trim3) v(trim2) v(trim1) v(trim0) vvrst#branch
-.tran 10n 225u 0 50n uic
+* A 20 ns maximum step rather than the fixture's 50 ns, because the first tt mismatch sample stopped on the
+* select buffer at the first event of the charge phase with 50 ns.
+.tran 10n 225u 0 20n uic
 .control
 run
 wrdata membrane.txt v(mem) v(spike) v(ready)

@@ -83,3 +83,11 @@ step (``.ci/run`` on commit ade64ad): the second tt mismatch sample of the trim 
 vref, at a spike edge during the search, and every other whole-neuron run of that CI finished. Rerun alone, the
 same sample stopped at the same time, and finished with a maximum step of 20, 50 or 70 ns, with chgtol 1e-16, or
 with the old 2 ns clock edges. The decks now take 50 ns, the fastest of the settings that finished it.
+
+With the follower (its first cut), the start-up cell and the segmented output switches in place, the first tt mismatch sample
+of the trim deck stopped at 114.003 us on the select line buffer xn.s0, at the clock edge where synapse 0
+starts the charge phase. Rerun by hand from its run folder it stopped at the same instant. With trtol 1 it
+stopped there too. With chgtol 1e-16 it finished (1.699%), and so it did with a 20 ns maximum step (1.728%),
+in 1121 s and 1069 s of wall time with twelve runs sharing the eight cores, where the stopped run had taken
+487 s to reach 114 us of its 225 us. The trim deck now takes the 20 ns step, and the other whole-neuron decks
+keep 50 ns, since none of them has stopped.
