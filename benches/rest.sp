@@ -14,7 +14,7 @@ rvrst vrst_src vrst 1k
 vhigh high 0 {vdd}
 
 * trim code, synapse 0 at code 2, every other weight at full scale and idle
-.param trim = 12
+.param trim = 11
 vt3 t3 0 {vdd*floor(trim/8)}
 vt2 t2 0 {vdd*(floor(trim/4) - 2*floor(trim/8))}
 vt1 t1 0 {vdd*(floor(trim/2) - 2*floor(trim/4))}

@@ -125,14 +125,17 @@ neuron with full weights sends up to 2.4 uA down the dump line, and the 32 off o
 the dump line and the membrane. If the two differ, those switches leak into the membrane: with the first DACs'
 own dump diodes near 0.17 V, 2.49 nA flowed into a membrane at vrst at ff_hot, enough to lift the membrane
 near the dump level in a millisecond. The follower (spf_follower) now holds the dump line at the membrane's
-voltage. A PMOS-input amplifier drives an NMOS sink on the dump line, with a Miller capacitor from the line to
-the sink's gate, and eleven 20 nA copies keep 0.22 uA in the sink when no synapse dumps, which the phase
-margin needs at low dump current. Each output switch also has a minimum-length segment in series, whose halo
-cuts its off leakage about tenfold.
+voltage. A PMOS-input pair drives an NMOS sink on the dump line, with a 65 fF Miller capacitor from the line to
+the sink's gate, and ten 20 nA copies keep 0.2 uA in the sink when no synapse dumps, which the phase margin
+needs at low dump current. The pair's load is a small mirror (six diode stacks against one copy) beside nine
+long NMOS sinks set from a replica. Those sinks carry no signal, so they can be long and well matched, and the
+mirror's mismatch and its slow pole count for only a sixth. Each output switch also has a minimum-length segment
+in series, whose halo cuts its off leakage about tenfold.
 
-The pair's output side is 7% wider, so the dump line sits about 2 mV below the membrane. At ff_hot the
-comparator's input and the follower's own pair push about 20 pA of gate current into the membrane, and the off
-switches take it back out at that offset. The memleak deck holds the membrane at vrst with every DAC idle at
+The pair's output side is 9% wider, so the dump line sits 3.7 mV below the membrane at ff_hot and 6.5 mV at tt.
+At ff_hot the comparator's input and the follower's own pair push about 20 pA of gate current into the
+membrane, and the off switches take it back out at that offset. At the cooler corners the off switches leak
+far less, so the larger offset there moves only a few picoamperes. The memleak deck holds the membrane at vrst with every DAC idle at
 full weight and the leak off, and reads the current into it, with six fixed-seed mismatch samples of the whole
 neuron (``signoff sim signoff/spenfire.toml memleak --corner tt,ss_cold,ff_hot --samples 6`` on commit
 1837374, extracted core):
@@ -354,7 +357,7 @@ Blocks
 
 Each figure below is printed by the block's own bench on the schematic without mismatch, from
 ``signoff sim signoff/spenfire.toml BENCH --corner tt,ss_cold,ff_hot --schematic`` on commit 21a2f9a (bench
-name in the first column). ``unit_montecarlo`` and ``stack_known_answer`` are from commit 5de7d6d, and
+name in the first column), and the follower's on commit 6960942. ``unit_montecarlo`` and ``stack_known_answer`` are from commit 5de7d6d, and
 spf_unit has not changed since. Only the follower's phase margin judges a row (the project's own row
 follower_phase_margin_schematic), so CI runs that bench and no other here. The four corner crossings are in
 ``doc/crossings.rst``.
@@ -478,27 +481,27 @@ follower_phase_margin_schematic), so CI runs that bench and no other here. The f
      - 0.2 to 1, 1.2 to 3
    * - follower
      - phase margin at 0.02, 0.3 and 2.4 uA of dump current (degrees)
-     - 45.9, 51.7, 59.1
-     - 46.1, 51.6, 58.5
-     - 47.1, 52.8, 60.3
+     - 65.6, 71.5, 77.4
+     - 66.6, 72.2, 77.5
+     - 65.2, 71.4, 77.8
      - 45
    * - follower
-     - offset, dump less mem, at 0.1 and 0.35 V with 2.4 uA (mV)
-     - -1.89, -2.10
-     - -1.87, -2.08
-     - -1.73, -2.01
-     - see below
+     - offset, dump less mem, at 0.1 and 0.35 V with 2.4 uA, and the worst (mV)
+     - -6.50, -6.87, -8.22
+     - -4.93, -5.35, -6.98
+     - -3.74, -4.12, -5.89
+     - see Membrane at rest
    * - follower
      - recovery to within 2 mV after mem steps from 0.4 to 0.1 V, and the rest at 1.2 us (us, mV)
-     - 1.30, 1.71
-     - 1.26, 2.14
-     - 1.23, 2.46
+     - 0.92, -0.21
+     - 0.93, -0.21
+     - 0.90, -0.20
      - a few mV at 1.2 us
    * - follower
      - own supply current (uA)
-     - 0.28
-     - 0.28
-     - 0.28
+     - 0.29
+     - 0.29
+     - 0.29
      - 0.3
 
 The unit sigma reads 1.12 to 1.33% against the 1.06% that the plan expected. The trimmed charge holds within
@@ -788,9 +791,10 @@ Open items
 
 Only spf_core is drawn. The integrator, the follower, the comparator, the pulse generator, the start-up cell
 and synapses 1 to 7 are simulated as schematics with estimated wire loads, and their start-up and rest figures
-come from those schematics. The analog top holds 1,282 transistors (each m of a kit device counted), 182 more
+come from those schematics. The analog top holds 1,356 transistors (each m of a kit device counted), 256 more
 than the 1,100 budgeted. The three-segment source stack adds one device to each of the 132 units, the follower
-adds 51, the output switches' segments 32 and the start-up cell 9.
+adds 125 (most of them segments of long, matched stacks), the output switches' segments 32 and the start-up
+cell 9.
 
 The integrator's largest step between adjacent trim codes reads 3.31 to 3.34% on the schematic, against the 3%
 that its own limits file sets once it is drawn. The step from code 0 to code 1 is one unit on the 30-unit base,
@@ -801,9 +805,17 @@ more capacitance than a 10 us ramp before that current is taken out, and the cha
 rates is higher by about as much. Its source is at vrst and its gate at vss, so only a longer or stacked switch
 would cut it, at the cost of the 2 kOhm that the hold drop needs.
 
-The follower's phase margin is 45.9 to 47.1 degrees on the schematic at 20 nA of dump current, close to its
-limit of 45, and the wiring of a drawn follower will lower it. It comes back to within 2 mV of the membrane
-1.23 to 1.30 us after a reset, with 1.7 to 2.5 mV left at the end of the shortest hold (1.2 us).
+The follower's phase margin is 65 to 67 degrees on the schematic, and 58 to 61 degrees with 100 fF more on
+the dump line, which the wiring of a drawn follower will add. Its offset is deliberate and differs by corner
+(-3.7 mV at ff_hot, -6.5 mV at tt). With mismatch its spread is 1.27 mV (one sigma, 24 seeds at ff_hot, the
+follower alone), which the memleak figures above include.
+
+With mismatch, the on output switch stack reads up to 21.7 per volt in the readback at ss_cold, 0 C, 1.08 V and
+a 0.42 V membrane (mismatch sample 1 of a 6-sample readback on commit 64b9965, outside CI). Its minimum-length
+segment keeps the halo's threshold of about 0.58 V there, so a sample with a high threshold leaves the
+segment only some 50 mV of overdrive. The weight_gmid row judges the nominal runs, where the switch reads
+10.04 at most. A switch in series with the cascoded unit carries the unit's current whatever its gm/ID, and the
+dac_headroom bench reads its drop at 15.3 mV against 30.
 
 When off, the start-up cell's sense copy draws about 39 pA of gate current from vbp at ff_hot, 0.02% of the
 master's 200 nA, which moves every weight by as much.

@@ -172,7 +172,7 @@ The findings are D1 to D8 (design), L1 to L10 (layout) and P1 to P5 (the plan's 
        membrane rested near 0.17 V and the charge after a 1 ms rest read about 22% low.
      - spf_follower holds the shared dump line at the membrane's voltage, and each output switch has a
        minimum-length segment in series.
-     - ``memleak`` at every corner with six fixed-seed samples (6.3 to 7.4 pA at tt, 2.0 to 2.5 pA at ss_cold and -9.5 to 19.2 pA at ff_hot); ``make rest`` outside CI
+     - ``memleak`` at every corner with six fixed-seed samples (7.0 to 8.0 pA at tt, 2.5 to 2.9 pA at ss_cold and -7.8 to 8.6 pA at ff_hot); ``make rest`` outside CI
        (2.8 mV of drift and 1.05% less charge for the next spike at ff_hot).
    * - D3
      - The off trim plates floated behind leaky switches, so at ff_hot a 1 ms ramp saw 10.6% more
@@ -228,16 +228,15 @@ The findings are D1 to D8 (design), L1 to L10 (layout) and P1 to P5 (the plan's 
      - none needed until the top assembly
    * - P1
      - Each millivolt of dump-to-membrane offset moves about 88 pA through the 32 off switches at ff_hot.
-     - A minimum-length segment in series with each output switch, and a follower with an offset of about
-       -2 mV, skewed on purpose so the off switches take back the gate current that the comparator and the
-       follower's pair push into the membrane at ff_hot.
+     - A minimum-length segment in series with each output switch, and a follower whose offset is skewed on
+       purpose (-3.7 mV at ff_hot), so the off switches take back the gate current that the comparator and
+       the follower's pair push into the membrane there. Its spread is 1.27 mV, one sigma.
      - ``memleak`` with the follower's mismatch, both signs
    * - P2
      - With the off plates on its output the follower would slew 0.3 V after every reset for 4 to 7 us.
-     - The follower's load is the dump line alone, and it is within 2.5 mV of the membrane at the end of the
-       shortest hold.
-     - ``follower`` block bench (back within 2 mV 1.23 to 1.30 us after the step, 1.7 to 2.5 mV left at
-       1.2 us); trim deck
+     - The follower's load is the dump line alone, and it is back within 2 mV of the membrane 0.90 to 0.93 us
+       after a reset.
+     - ``follower`` block bench at every corner; trim deck
    * - P3
      - vbp rides up with the supply, and an ideal pulldown on vcp alone gave 32 to 40 us.
      - The start-up device acts on vbp.
