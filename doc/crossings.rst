@@ -6,7 +6,10 @@ ranges that the locked corners leave out: ss_typ (ss, 0 C, 1.08 V, typical passi
 passives bcs), ss_bcs (ss, 0 C, 1.08 V, passives bcs) and ff_wcs (ff, 70 C, 1.32 V, passives wcs). The crossings
 are defined as corners in ``signoff/crossings.toml`` with vref at 0.4 V, vrst at 0.1 V and ibias at 200 nA, and
 each run was started with ``signoff sim signoff/crossings.toml BENCH --corner CROSSING`` on the working tree
-of commit 61b511a. The cells and block benches of later commits differ from it only in comments. The unit bench and the
+of commit 61b511a. Since then the DAC's output switches gained a segment, the integrator's trim switches
+became stacks returned to vrst, mirror_step took the new wire loads, and the follower was added. The rows
+below are from the earlier cells except the follower's, which come from
+``signoff sim signoff/crossings.toml follower --corner ss_typ,ff_low,ss_bcs,ff_wcs`` on commit 42291d5. The unit bench and the
 leak-per-unit figures of the integrator set their own temperatures of 0 and 70 C, so only the process moves them.
 
 .. list-table::
@@ -450,6 +453,54 @@ leak-per-unit figures of the integrator set their own temperatures of 0 and 70 C
      - 300, stretch
      - 267
      - yes
+   * - spf_follower
+     - ss_typ
+     - worst phase margin over 0.02, 0.3 and 2.4 uA of dump current (degrees)
+     - 45
+     - 65.1
+     - yes
+   * - spf_follower
+     - ff_low
+     - worst phase margin over 0.02, 0.3 and 2.4 uA of dump current (degrees)
+     - 45
+     - 65.4
+     - yes
+   * - spf_follower
+     - ss_bcs
+     - worst phase margin over 0.02, 0.3 and 2.4 uA of dump current (degrees)
+     - 45
+     - 63.4
+     - yes
+   * - spf_follower
+     - ff_wcs
+     - worst phase margin over 0.02, 0.3 and 2.4 uA of dump current (degrees)
+     - 45
+     - 68.2
+     - yes
+   * - spf_follower
+     - ss_typ
+     - recovery to within 2 mV after mem steps from 0.4 to 0.1 V (us)
+     - a few mV at 1.2 us
+     - 0.88
+     - yes
+   * - spf_follower
+     - ff_low
+     - recovery to within 2 mV after mem steps from 0.4 to 0.1 V (us)
+     - a few mV at 1.2 us
+     - 0.90
+     - yes
+   * - spf_follower
+     - ss_bcs
+     - recovery to within 2 mV after mem steps from 0.4 to 0.1 V (us)
+     - a few mV at 1.2 us
+     - 0.82
+     - yes
+   * - spf_follower
+     - ff_wcs
+     - recovery to within 2 mV after mem steps from 0.4 to 0.1 V (us)
+     - a few mV at 1.2 us
+     - 1.01
+     - yes
 
 Every block works at every crossing. Two figures need a word. The trim capacitance moves with the MIM
 capacitor corner alone, by about -9.5% at bcs and +9.7% at wcs, so its range leaves the nominal 3.2 to 4.8 pF
@@ -457,6 +508,7 @@ wherever the passives are not typical. The range still holds the 3.95 pF that th
 0.3 V (2.90 to 4.34 pF and 3.51 to 5.27 pF), and the locked corners ss_cold and ff_hot carry the same capacitor
 corners, so the trim deck covers this case at every CI run. The DAC cascode keeps 52 mV above saturation at
 ff_low, the tightest margin we have seen. The 0.66 V between a 1.08 V supply and a 0.42 V membrane is shared by
-the source stack and the cascode, and at ff and 70 C both saturation voltages are larger.
+the source stack and the cascode, and at ff and 70 C both saturation voltages are larger. The follower's
+recovery takes 1.01 us at ff_wcs, the longest of all its corners, still inside the 1.2 us hold.
 
 The crossings are run again with ``make crossings``.

@@ -160,10 +160,10 @@ neuron (``signoff sim signoff/spenfire.toml memleak --corner tt,ss_cold,ff_hot -
      - -67.6
 
 Above vrst at ff_hot the reset switch dominates. It leaks about 62 pA out of a membrane at 0.38 V, which a
-slow ramp reads as extra capacitance (see Open items). Left free for 1 ms after a reset at ff_hot with the leak
-off and trim code 12, the whole neuron's membrane drifts up by 2.8 mV, and the next spike then takes 1.05% less
-charge than a spike in steady firing at 40 nA (``make rest`` on commit f5c07de, extracted core). Before the
-follower the same rest cost about 22%.
+slow ramp reads as extra capacitance (see Open items). Left free for 1 ms after a reset at ff_hot with the
+leak off and trim code 11, the whole neuron's membrane drifts up by 0.49 mV, and the next spike then takes
+0.27% less charge than a spike in steady firing at 40 nA (``make rest`` on commit 42291d5, extracted core).
+Before the follower the same rest cost about 22%.
 
 The off trim plates hold their charge too. Each trim switch is a stack of four minimum-length segments whose
 source is at vrst rather than vss, so an off switch sees a negative gate drive and the body effect. At ff_hot

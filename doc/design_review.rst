@@ -173,7 +173,7 @@ The findings are D1 to D8 (design), L1 to L10 (layout) and P1 to P5 (the plan's 
      - spf_follower holds the shared dump line at the membrane's voltage, and each output switch has a
        minimum-length segment in series.
      - ``memleak`` at every corner with six fixed-seed samples (7.0 to 8.0 pA at tt, 2.5 to 2.9 pA at ss_cold and -7.8 to 8.6 pA at ff_hot); ``make rest`` outside CI
-       (2.8 mV of drift and 1.05% less charge for the next spike at ff_hot).
+       (0.49 mV of drift and 0.27% less charge for the next spike at ff_hot).
    * - D3
      - The off trim plates floated behind leaky switches, so at ff_hot a 1 ms ramp saw 10.6% more
        capacitance than a 10 us ramp.

@@ -136,8 +136,8 @@ where the first trial of the earlier design stopped at 302 mV.
 At rest the idle DACs dump their current onto a line that the follower (`spf_follower`) holds at the
 membrane's voltage, so the 32 off output switches have almost nothing across them. The memleak deck reads the
 current into a membrane held at vrst with every DAC idle at full weight: -7.8 to 8.6 pA at ff_hot over six
-mismatch samples, against 2.49 nA before the follower. `make rest` at ff_hot reads @REST_DRIFT@ mV of drift in
-1 ms and a next spike @REST_PCT@% lighter than one in steady firing (about 22% before). The follower draws
+mismatch samples, against 2.49 nA before the follower. `make rest` at ff_hot reads 0.49 mV of drift in
+1 ms and a next spike 0.27% lighter than one in steady firing (about 22% before). The follower draws
 0.29 uA of its own, and the idle current at tt reads 4.50 uA against 4.22 uA before it. The off trim plates now hold their charge, so a 1 ms ramp sees at most 1.18% more capacitance than a
 10 us ramp at ff_hot (10.6% before). The reset switch's own leakage at ff_hot is still seen by slow ramps, and
 the charge per spike against input rate is not measured yet (`doc/datasheet.rst`, Open items).
