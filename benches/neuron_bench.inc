@@ -9,7 +9,7 @@
 
 * Tighter voltage and charge tolerances than the defaults. Without them select and spike edges stopped
 * the transient with a timestep too small at several corners and samples once spf_core was extracted.
-* The decks set a maximum step of 50 ns (the trim deck 20 ns). With 100 ns the second tt sample of the trim deck stopped at a
+* The decks set a maximum step of 50 ns, and the trim deck tightens chgtol to 1e-16. With 100 ns the second tt sample of the trim deck stopped at a
 * spike edge during the search; 20, 50 and 70 ns each finished it. With the clock below, a trim run at tt
 * read the same charges with a 100 ns step as with 20 ns, within 0.005%.
 .option vntol=1e-7 chgtol=1e-15

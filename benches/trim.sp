@@ -51,9 +51,11 @@ xwk w1_3 w1_2 w1_1 w1_0 w2_3 w2_2 w2_1 w2_0 w3_3 w3_2 w3_1 w3_0 w4_3 w4_2 w4_1 w
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(ready) v(mem) v(vrst) v(spike) v(xn.rst) v(sel0) v(trim3) v(trim2) v(trim1) v(trim0) vvrst#branch
-* A 20 ns maximum step rather than the fixture's 50 ns, because the first tt mismatch sample stopped on the
-* select buffer at the first event of the charge phase with 50 ns.
-.tran 10n 225u 0 20n uic
+* A charge tolerance of 0.1 fC rather than the fixture's 1 fC. With 1 fC the first tt mismatch sample stopped
+* on the select buffer at the first event of the charge phase, and with a 20 ns step as well the fourth ss_cold
+* sample stopped on a code buffer at the first spike.
+.option chgtol=1e-16
+.tran 10n 225u 0 50n uic
 .control
 run
 wrdata membrane.txt v(mem) v(spike) v(ready)

@@ -89,5 +89,13 @@ of the trim deck stopped at 114.003 us on the select line buffer xn.s0, at the c
 starts the charge phase. Rerun by hand from its run folder it stopped at the same instant. With trtol 1 it
 stopped there too. With chgtol 1e-16 it finished (1.699%), and so it did with a 20 ns maximum step (1.728%),
 in 1121 s and 1069 s of wall time with twelve runs sharing the eight cores, where the stopped run had taken
-487 s to reach 114 us of its 225 us. The trim deck now takes the 20 ns step, and the other whole-neuron decks
-keep 50 ns, since none of them has stopped.
+487 s to reach 114 us of its 225 us. The trim deck first took the 20 ns step, and in the next clean-clone CI
+run the fourth ss_cold sample stopped at 120.80 us on the code0 bit 3 buffer xn.k3, at the first spike of the
+charge phase. Rerun by hand, it passed that instant with chgtol 1e-16 (with the 50 ns step and with 20 ns), with
+a 10 ns step, and with reltol 5e-5. The trim deck now sets chgtol 1e-16 and keeps the 50 ns step, the setting
+that carried both stopped samples past their stops. The other whole-neuron decks keep the fixture's settings.
+
+In the same CI run the model block runs' loop deck (integrator, comparator and pulse generator fed by a bench
+current) stopped at ff_hot at 33.7 us, on its 40 nA crossing, in the model, pattern and population benches
+alike. It had neither the fixture's 1 TOhm shunt nor its tolerances. The shunt alone did not help, and the
+shunt with vntol 1e-7 and chgtol 1e-15 let it finish, so the loop deck now takes both.
