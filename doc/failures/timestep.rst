@@ -84,16 +84,17 @@ vref, at a spike edge during the search, and every other whole-neuron run of tha
 same sample stopped at the same time, and finished with a maximum step of 20, 50 or 70 ns, with chgtol 1e-16, or
 with the old 2 ns clock edges. The decks now take 50 ns, the fastest of the settings that finished it.
 
-With the follower (its first cut), the start-up cell and the segmented output switches in place, the first tt mismatch sample
-of the trim deck stopped at 114.003 us on the select line buffer xn.s0, at the clock edge where synapse 0
+With the follower (its first cut), the start-up cell and the segmented output switches in place, the first tt
+mismatch sample of the trim deck stopped at 114.003 us on the select line buffer xn.s0, at the clock edge where synapse 0
 starts the charge phase. Rerun by hand from its run folder it stopped at the same instant. With trtol 1 it
 stopped there too. With chgtol 1e-16 it finished (1.699%), and so it did with a 20 ns maximum step (1.728%),
 in 1121 s and 1069 s of wall time with twelve runs sharing the eight cores, where the stopped run had taken
 487 s to reach 114 us of its 225 us. The trim deck first took the 20 ns step, and in the next clean-clone CI
 run the fourth ss_cold sample stopped at 120.80 us on the code0 bit 3 buffer xn.k3, at the first spike of the
-charge phase. Rerun by hand, it passed that instant with chgtol 1e-16 (with the 50 ns step and with 20 ns), with
-a 10 ns step, and with reltol 5e-5. The trim deck now sets chgtol 1e-16 and keeps the 50 ns step, the setting
-that carried both stopped samples past their stops. The other whole-neuron decks keep the fixture's settings.
+charge phase. Rerun by hand with chgtol 1e-16 and the 50 ns step, it finished (0.845%). Runs with chgtol 1e-16
+and a 20 ns step, with a 10 ns step, and with reltol 5e-5 were still going past that instant when we stopped
+them. The trim deck now sets chgtol 1e-16 and keeps the 50 ns step, the setting that finished both stopped
+samples. The other whole-neuron decks keep the fixture's settings.
 
 In the same CI run the model block runs' loop deck (integrator, comparator and pulse generator fed by a bench
 current) stopped at ff_hot at 33.7 us, on its 40 nA crossing, in the model, pattern and population benches
