@@ -92,8 +92,7 @@ in 1121 s and 1069 s of wall time with twelve runs sharing the eight cores, wher
 487 s to reach 114 us of its 225 us. The trim deck first took the 20 ns step, and in the next clean-clone CI
 run the fourth ss_cold sample stopped at 120.80 us on the code0 bit 3 buffer xn.k3, at the first spike of the
 charge phase. Rerun by hand with chgtol 1e-16 and the 50 ns step, it finished (0.845%). Runs with chgtol 1e-16
-and a 20 ns step, with a 10 ns step, and with reltol 5e-5 were still going past that instant when we stopped
-them. The trim deck now sets chgtol 1e-16 and keeps the 50 ns step, the setting that finished both stopped
+and a 20 ns step, with a 10 ns step, and with reltol 5e-5 were stopped unfinished, so they show nothing. The trim deck now sets chgtol 1e-16 and keeps the 50 ns step, the setting that finished both stopped
 samples. The other whole-neuron decks keep the fixture's settings.
 
 In the same CI run the model block runs' loop deck (integrator, comparator and pulse generator fed by a bench
