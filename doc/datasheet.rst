@@ -280,10 +280,8 @@ rows are under Control logic below.
      - 1.06
      - model, population
 
-With 30 fixed-seed samples at tt (``make trim-mc30`` on commit 638b3ae, outside CI, extracted core) every
-trimmed charge is within 3%: the worst reads 2.97% low, and the 30 charges spread by 1.08% (one standard
-deviation) around 1.1803 pC. The limit is thus about 2.5 standard deviations from the mean, so a large
-population would hold a few neurons outside it.
+The last 30-sample run at tt (``make trim-mc30`` on commit 638b3ae) released rst_n before the bias had settled
+and dropped bit 3 in every sample, so its spread is no figure of this design. It has not been repeated yet.
 
 The drift bench runs each corner's process at 1.2 V and 0, 27 and 70 C. Its charges at tt are 1.1783, 1.1799
 and 1.1796 pC. The DAC INL row reads synapse 0's DAC in the extracted core and one spf_dac schematic, as

@@ -115,8 +115,8 @@ came from a second reading of the plan (R1 and R2).
      - breaks the trimmed charge with mismatch
      - Source stack of three 0.3 by 10 um segments, cascode stack of 10 plus 5 um at 0.15 um
      - ``unit_montecarlo`` block bench (fixed seeds, prints the unit sigma); ``qspike_trimmed`` with 6 samples
-       at every corner; ``trim-mc30`` with 30 samples at tt outside CI (every sample within 3%, the worst
-       2.97%, spread 1.08%; README)
+       at every corner; ``trim-mc30`` with 30 samples at tt outside CI, whose run on 638b3ae dropped bit 3 in
+       every sample (D1) and so shows nothing about the spread
    * - S3
      - Probes written by schematic path find nothing once spf_core is extracted, because the extracted
        netlist renumbers its devices.
@@ -166,7 +166,7 @@ The findings are D1 to D8 (design), L1 to L10 (layout) and P1 to P5 (the plan's 
        once spike has been low for four cycles in a row, on the trim_load path too.
      - The trim deck prints the membrane at the end of each trial's delivery (at tt 394.8, 404.2, 404.0 and 402.7 mV at the peak of the four deliveries, nominal run on commit 1837374). The logic bench has
        cases for a spike high at release and for trim_load. ``make trim-mc30`` with its code histogram
-       (README).
+       is still to be run on this design.
    * - D2
      - The 32 off output switches of the idle DACs pushed 2.49 nA into a membrane at 0.1 V at ff_hot, so the
        membrane rested near 0.17 V and the charge after a 1 ms rest read about 22% low.

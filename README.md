@@ -107,16 +107,15 @@ fixture's later clock and maximum step, reads 1.17986 pC at code 7 on the extrac
 
 ### Trimmed charge with 30 samples
 
-`make trim-mc30` runs the trim deck with 30 fixed-seed mismatch samples at tt outside CI. On commit 638b3ae
-(extracted core, the other blocks as schematics; 28 minutes on 8 cores) every sample met the 3% limit. The
-worst, sample 10, read 1.1489 pC, 2.97% under the nominal 1.184 pC, with 0.03% to spare. The 30 charges average
-1.1803 pC with a standard deviation of 1.08%; 28 samples trimmed to code 7 and two to code 6; two of the 30
-lie beyond 1.6% (2.01 and 2.97%). The nominal run read 1.1799 pC (0.35%). Before the trim, at code 8, the
-worst sample was 5.1% off. With a spread of 1.08% around a mean 0.3% under nominal, the 3% limit sits about 2.5
-standard deviations from the mean on the low side, so a larger population than 30 would be expected to hold a
-few neurons outside it. By the trim's arithmetic the search removes the capacitor's spread but not synapse 0's
-own full-scale error, against which it trims, and it leaves up to one step of the trim code; the run does not
-break the spread down by cause.
+`make trim-mc30` runs the trim deck with 30 fixed-seed mismatch samples at tt outside CI. Its last complete run,
+on commit 638b3ae, released rst_n at 20 us, while spike was still high from power-up and the bias still
+settling, so the first trial could not fire and bit 3 was dropped in every sample: 28 samples trimmed to code 7
+and two to code 6, none to code 8, and the 1.08% spread of those 30 charges is mostly comparator offset leaking
+through that broken search. It is no figure of the present design. On this design the run was started three times and never
+finished. The first start's first sample stopped on the timestep problem that the trim deck's charge tolerance
+now cures (`doc/failures/timestep.rst`), the second was stopped to leave the machine to CI, and the third, at
+low priority beside CI, was stopped when the deck changed. The 30-sample run and its code histogram are still to be made. The six tt
+samples of the CI run are the first six of the same fixed seeds.
 
 ## In use
 
