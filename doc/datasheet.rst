@@ -108,9 +108,10 @@ standing current, and the pulldowns' common source is pulled to vdd so they cann
 (``doc/failures/startup-leak.rst``). Nothing in normal operation can pull sense low again.
 
 The startup bench measures synapse 0's full-scale current (the sum of its four dump switches' currents, with
-rst_n low) after the supply ramp. On the schematic it comes within 0.3% of its final value 26.7 us after a
-5 us ramp at tt, 24.6 us at ss_cold and 22.7 us at ff_hot, against the limit of 50 us. The benches release
-rst_n at 50.25 us.
+rst_n low) after the supply ramp. On the extracted core it comes within 0.3% of its final value 25.8 us
+after a 5 us ramp at tt, 19.9 us at ss_cold and 19.7 us at ff_hot (Performance table), against the limit of
+50 us, so the 50 us wait leaves at least 24.2 us to spare. With a 10 us ramp the schematic read 20.8, 22.8
+and 26.6 us. The benches release rst_n at 50.25 us.
 
 The spike output is high for about 20 us after the supply comes up, while the pulse generator's timing
 capacitors charge for the first time (trim deck at tt, in the plot below). The logic is in reset then and

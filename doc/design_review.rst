@@ -196,7 +196,7 @@ The findings are D1 to D8 (design), L1 to L10 (layout) and P1 to P5 (the plan's 
      - A reset shorter than the datasheet's wait decides bit 3 on a partial delivery, and the 50 us wait
        had 3.4 us to spare at ss_cold.
      - Start-up device; the datasheet's wait is set from the startup row with its margin stated.
-     - ``startup`` row at every corner (26.7, 22.3 and 20.6 us at tt, ss_cold and ff_hot after a 5 us ramp, extracted core); a 10 us ramp outside CI (20.8, 22.8 and 26.6 us on the schematic).
+     - ``startup`` row at every corner (25.8, 19.9 and 19.7 us at tt, ss_cold and ff_hot after a 5 us ramp, extracted core, CI run of 6960942); a 10 us ramp outside CI (20.8, 22.8 and 26.6 us on the schematic).
    * - D8
      - Comments and notes said more than was run.
      - The output switch's comment gives its off leakage, the mirror's headroom comment names the

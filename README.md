@@ -73,9 +73,9 @@ arithmetic. The logic has its own testbench around a behavioural neuron in `benc
 The startup bench (`tools/startup.py`) finds synapse 0's four dump switches by their nets in the netlist it is
 given, as the readback finds its stacks, and runs `benches/startup.sp` with the sum of their currents. Both gate
 lines ride up with the supply, so the start-up cell `spf_startup` pulls them down until a plain copy of the
-master conducts (`doc/failures/startup-cascode.rst`). On the schematic the row reads 26.7, 24.6 and 22.7 us at
-tt, ss_cold and ff_hot after a 5 us ramp, and 20.8, 22.8 and 26.6 us after a 10 us ramp; the startup row of the
-table above is from the CI run before the cell was added. The dac bench of
+master conducts (`doc/failures/startup-cascode.rst`). The table above gives the startup row on the extracted
+core. With the follower's first cut and every block as a schematic it read 26.7, 24.6 and 22.7 us at tt,
+ss_cold and ff_hot after a 5 us ramp, and 20.8, 22.8 and 26.6 us after a 10 us ramp. The dac bench of
 `signoff/spenfire.toml` (`benches/dac_synapses.sp`) reads synapse 0's DAC in the extracted core and one spf_dac
 schematic, as synapses 1 to 7 have it, and takes the worse INL of the two (`doc/failures/dac-coverage.rst`).
 
@@ -124,9 +124,9 @@ things are built for that use beyond the continuous 40 nA of the trim deck.
 
 At power-up both gate lines of the weight mirror ride up with the supply. The start-up cell (`spf_startup`)
 pulls them down with about 1 uA until a plain copy of the master conducts, then turns itself off for good.
-Synapse 0's full scale settles within 0.3% 20.6 to 26.7 us after a 5 us supply ramp at the three corners on the
+Synapse 0's full scale settles within 0.3% 19.7 to 25.8 us after a 5 us supply ramp at the three corners on the
 extracted core (startup bench, schematic of the other blocks) and 20.8 to 26.6 us after a 10 us ramp on the
-schematic. rst_n must stay low for 50 us after vdd and ibias are up, which leaves at least 23 us to spare, and
+schematic. rst_n must stay low for 50 us after vdd and ibias are up, which leaves at least 24 us to spare, and
 every bench releases it at 50.25 us. The logic also waits for spike to be low for four cycles after rst_n
 rises, because the pulse generator holds spike high for about 20 us after power-up. Each trial of the search
 now delivers its full charge. At tt the membrane peaks at 394.8, 404.2, 404.0 and 402.7 mV in the four trials,
