@@ -138,8 +138,7 @@ At ff_hot the comparator's input and the follower's own pair push about 20 pA of
 membrane, and the off switches take it back out at that offset. At the cooler corners the off switches leak
 far less, so the larger offset there moves only a few picoamperes. The memleak deck holds the membrane at vrst with every DAC idle at
 full weight and the leak off, and reads the current into it, with six fixed-seed mismatch samples of the whole
-neuron (``signoff sim signoff/spenfire.toml memleak --corner tt,ss_cold,ff_hot --samples 6`` on commit
-1837374, extracted core):
+neuron (the memleak_rest row in the CI run of commit 6960942, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -149,16 +148,16 @@ neuron (``signoff sim signoff/spenfire.toml memleak --corner tt,ss_cold,ff_hot -
      - tt
      - ss_cold
      - ff_hot
-   * - Current into a membrane at vrst, nominal and the range of 6 samples (pA)
+   * - Current into a membrane at vrst, range of 6 samples (pA)
      - 30 either sign
-     - 6.9; 6.3 to 7.4
-     - 2.3; 2.0 to 2.5
-     - 12.1; -9.5 to 19.2
-   * - Largest current while the held membrane is swept up to vref less 20 mV (pA)
+     - 7.0 to 8.0
+     - 2.5 to 2.9
+     - -7.8 to 8.6
+   * - Largest current while the held membrane is swept up to vref less 20 mV, worst sample (pA)
      - printed
-     - 7.4
-     - 2.5
-     - -67.6
+     - 8.0
+     - 2.9
+     - -65.5
 
 Above vrst at ff_hot the reset switch dominates. It leaks about 62 pA out of a membrane at 0.38 V, which a
 slow ramp reads as extra capacitance (see Open items). Left free for 1 ms after a reset at ff_hot with the

@@ -125,7 +125,7 @@ things are built for that use beyond the continuous 40 nA of the trim deck.
 At power-up both gate lines of the weight mirror ride up with the supply. The start-up cell (`spf_startup`)
 pulls them down with about 1 uA until a plain copy of the master conducts, then turns itself off for good.
 Synapse 0's full scale settles within 0.3% 19.7 to 25.8 us after a 5 us supply ramp at the three corners on the
-extracted core (startup bench, schematic of the other blocks) and 20.8 to 26.6 us after a 10 us ramp on the
+extracted core (startup bench in the CI run of 6960942, schematic of the other blocks) and 20.8 to 26.6 us after a 10 us ramp on the
 schematic. rst_n must stay low for 50 us after vdd and ibias are up, which leaves at least 24 us to spare, and
 every bench releases it at 50.25 us. The logic also waits for spike to be low for four cycles after rst_n
 rises, because the pulse generator holds spike high for about 20 us after power-up. Each trial of the search
@@ -135,7 +135,7 @@ where the first trial of the earlier design stopped at 302 mV.
 At rest the idle DACs dump their current onto a line that the follower (`spf_follower`) holds at the
 membrane's voltage, so the 32 off output switches have almost nothing across them. The memleak deck reads the
 current into a membrane held at vrst with every DAC idle at full weight: -7.8 to 8.6 pA at ff_hot over six
-mismatch samples, against 2.49 nA before the follower. `make rest` at ff_hot reads 0.49 mV of drift in
+mismatch samples (CI run of 6960942), against 2.49 nA before the follower. `make rest` at ff_hot reads 0.49 mV of drift in
 1 ms and a next spike 0.27% lighter than one in steady firing (about 22% before). The follower draws
 0.29 uA of its own, and the idle current at tt reads 4.50 uA against 4.22 uA before it. The off trim plates now hold their charge, so a 1 ms ramp sees at most 1.18% more capacitance than a
 10 us ramp at ff_hot (10.6% before). The reset switch's own leakage at ff_hot is still seen by slow ramps, and
