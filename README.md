@@ -18,6 +18,10 @@ trims the membrane capacitor against synapse 0 itself, so the input charge that 
                              └──────────── spike, captured asynchronously
 ```
 
+Two blocks are not in the sketch. `spf_follower` holds the DACs' shared dump line at the membrane's voltage,
+so the idle DACs do not leak into the membrane, and `spf_startup` pulls the mirror's gate lines down at
+power-up until the master conducts.
+
 The analog blocks are hand-written SPICE in `cells/`, the logic is SystemVerilog in `rtl/`, and the benches
 are plain ngspice decks in `benches/` in which the logic runs through d_cosim and Icarus. Each weight current
 flows through a unit of two PMOS stacks, a source stack of three 0.3 by 10 um segments and a cascode stack of
