@@ -173,8 +173,8 @@ off), against 10.6% at code 11 before.
 Performance
 -----------
 
-Figures from the run of ``.ci/run`` on a clean clone of commit 05e208f, with the bench that made each in the
-last column. Figures on transistors take spf_core as its extracted layout and the other blocks as
+Figures from the run of ``.ci/run`` on a clean clone of commit 0ca7c15, with the row that judges each in
+parentheses. Figures on transistors take spf_core as its extracted layout and the other blocks as
 schematics, and the trim, readback, drift, idle, startup, pattern and model benches simulate the whole neuron
 with its logic. The error of the charge per spike is against the nominal
 1.184 pC, and the worst of 6 fixed-seed mismatch samples is given beside the nominal run. The logic's own
@@ -188,103 +188,97 @@ rows are under Control logic below.
      - tt
      - ss_cold
      - ff_hot
-     - Source, bench
-   * - Charge per spike after trim, nominal (pC)
-     -
-     - 1.180
-     - 1.187
-     - 1.188
-     - transistors, extracted core, trim
-   * - Error after trim, nominal and worst sample (%)
-     - 3
-     - 0.35, 1.56
-     - 0.26, 1.82
-     - 0.35, 2.34
-     - transistors, extracted core, trim
-   * - Error before trim at code 8, worst sample (%)
+   * - Charge per spike after trim, nominal (function_typical, function_corners)
+     - 3%
+     - 0.28%
+     - 0.05%
+     - 0.71%
+   * - Charge per spike after trim, worst of 6 samples (qspike_trimmed)
+     - 3%
+     - 1.54%
+     - 1.64%
+     - 1.42%
+   * - Charge per spike before trim, code 8, worst of 6 samples (qspike_untrimmed)
      - reported
-     - 3.77
-     - 13.5
-     - 8.1
-     - transistors, extracted core, trim
-   * - Trim code, nominal
-     -
+     - 5.29%
+     - 13.65%
+     - 8.88%
+   * - Trim code found, nominal
+     - 
      - 7
      - 4
      - 11
-     - transistors, extracted core, trim
-   * - DAC INL, worst of 16 samples, synapse 0 and an spf_dac (LSB)
-     - 0.5
-     - 0.050
-     - 0.053
-     - 0.068
-     - transistors, extracted core and spf_dac schematic, dac
-   * - DAC INL, worst of 16 samples, synapse 0 on spf_core alone (LSB)
-     - 0.5
-     - 0.050
-     - 0.053
-     - 0.060
-     - extracted core, dac of ``signoff/spf_core.toml``
-   * - gm/ID of weight stacks, worst of 0 and 70 C, 1.08 and 1.32 V (1/V)
-     - 12
-     - 10.43
+   * - DAC INL, worst of 16 samples, synapse 0 and an spf_dac (dac_inl)
+     - 0.5 LSB
+     - 0.056
+     - 0.059
+     - 0.067
+   * - DAC INL, worst of 16 samples, synapse 0 on spf_core alone (core_dac_inl)
+     - 0.5 LSB
+     - 0.056
+     - 0.059
+     - 0.067
+   * - gm/ID of weight stacks and on switches, worst of 0 and 70 C, 1.08 and 1.32 V (weight_gmid)
+     - 12 /V
+     - 10.44
      - 10.31
-     - 10.41
-     - transistors, extracted core, readback
-   * - DAC stacks above saturation, worst of the same (mV)
-     - 50
-     - 69.8
+     - 10.42
+   * - DAC stacks above saturation, worst of the same (readback)
+     - 50 mV
+     - 67.0
      - 69.2
-     - 56.6
-     - transistors, extracted core, readback
-   * - Charge drift 0 to 70 C at 1.2 V, code held from 27 C (%)
-     - 5
-     - 0.14
-     - 0.14
-     - 0.47
-     - transistors, extracted core, drift
-   * - Static supply current (uA)
-     - 8
-     - 4.22
-     -
-     -
-     - transistors, extracted core, idle
-   * - Synapse 0 full scale within 0.3% after the supply ramp (us)
-     - 50
-     - 45.3
-     - 46.6
-     - 41.9
-     - transistors, extracted core, startup
-   * - Comparator input noise, estimate from .noise (uV rms)
-     - 300 (stretch)
-     - 234
-     - 203
-     - 267
-     - comparator schematic, cmpnoise
-   * - Charge per spike, model against transistors at the model's code (%)
-     - 3
-     - 0.0001
-     - 0.00004
-     - 0.63
-     - model and transistors, extracted core, model
-   * - Spikes on the 100-event pattern at a loaded code 8, transistors and model
-     - within 1
+     - 55.2
+   * - Charge drift 0 to 70 C at 1.2 V (qspike_drift)
+     - 5%
+     - 0.92%
+     - 0.10%
+     - 0.80%
+   * - Static supply current (idle_current)
+     - 8 uA
+     - 4.50 uA
+     - 
+     - 
+   * - Start-up settling of synapse 0 within 0.3% (startup)
+     - 50 us
+     - 25.8 us
+     - 19.9 us
+     - 19.7 us
+   * - Current into a membrane at vrst, 6 samples (memleak_rest, project row)
+     - 30 pA either sign
+     - 7.0 to 8.0 pA
+     - 2.5 to 2.9 pA
+     - -7.8 to 8.6 pA
+   * - Follower phase margin, schematic (follower_phase_margin_schematic, project row)
+     - 45 deg
+     - 65.6 deg
+     - 66.6 deg
+     - 65.2 deg
+   * - Comparator noise, estimate from .noise, schematic (comparator_noise)
+     - 300 uV
+     - 234 uV
+     - 203 uV
+     - 267 uV
+   * - Charge per spike, model against transistors at the model's code (model_qspike)
+     - 3%
+     - 0.095%
+     - 0.118%
+     - 0.235%
+   * - Spikes on the pattern at a loaded code 8, transistors and model (pattern_count)
+     - 1 spike
      - 11, 11
      - 10, 10
-     - 11, 11
-     - transistors, extracted core and model, pattern
-   * - Firing-rate spread of 64 neurons after the trim, one sigma (%)
-     - 1 (stretch)
-     - 1.10
-     - 1.30
-     - 1.06
-     - model, population
+     - 12, 12
+   * - Firing-rate spread of 64 modelled neurons after the trim (population_rate_sigma), model
+     - 1%
+     - 1.10%
+     - 1.32%
+     - 0.89%
 
 The last 30-sample run at tt (``make trim-mc30`` on commit 638b3ae) released rst_n before the bias had settled
 and dropped bit 3 in every sample, so its spread is no figure of this design. It has not been repeated yet.
 
-The drift bench runs each corner's process at 1.2 V and 0, 27 and 70 C. Its charges at tt are 1.1783, 1.1799
-and 1.1796 pC. The DAC INL row reads synapse 0's DAC in the extracted core and one spf_dac schematic, as
+The drift bench runs each corner's process at 1.2 V and 0, 27 and 70 C. Its charges at tt are 1.1764, 1.1873
+and 1.1776 pC. The DAC INL row reads synapse 0's DAC in the extracted core and one spf_dac schematic, as
 synapses 1 to 7 have it, on the same gate lines.
 
 .. image:: img/qspike_corners.png

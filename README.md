@@ -36,8 +36,8 @@ use.
 
 ## Results
 
-Figures from the run of `.ci/run` on a clean clone of commit 05e208f (8 cores), which ended in SIGNOFF PASS
-for both configurations. Every row that includes spf_core simulates its extracted layout, and the integrator,
+Figures from the run of `.ci/run` on a clean clone of commit 0ca7c15 (8 cores), which ended in SIGNOFF PASS
+for both configurations. Every row that includes spf_core simulates its extracted layout, and the integrator, the follower, the start-up cell,
 the comparator, the pulse generator and synapses 1 to 7 are schematics. The mismatch rows add fixed-seed
 samples to the nominal run (6 for the trimmed charge, 16 for the INL), and each figure is the worst of its runs
 at that corner. The drift bench sets 1.2 V and its own temperatures at each corner's process. Rows marked
@@ -45,23 +45,25 @@ model come from the Python model, with its parameters from block runs at the sam
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| Charge per spike after trim, nominal (function_typical, function_corners) | 3% | 0.35% | 0.26% | 0.35% | met |
-| Charge per spike after trim, worst of 6 samples (qspike_trimmed) | 3% | 1.56% | 1.82% | 2.34% | met |
-| Charge per spike before trim, code 8, worst of 6 samples (qspike_untrimmed) | reported | 3.77% | 13.5% | 8.1% | stretch |
-| Trim code found, nominal | | 7 | 4 | 11 | |
-| DAC INL, worst of 16 samples, synapse 0 and an spf_dac (dac_inl) | 0.5 LSB | 0.050 | 0.053 | 0.068 | met |
-| DAC INL, worst of 16 samples, synapse 0 on spf_core alone (core_dac_inl) | 0.5 LSB | 0.050 | 0.053 | 0.060 | met |
-| gm/ID of weight stacks, worst of 0 and 70 C, 1.08 and 1.32 V (weight_gmid) | 12 /V | 10.43 | 10.31 | 10.41 | met |
-| DAC stacks above saturation, worst of the same (readback) | 50 mV | 69.8 | 69.2 | 56.6 | |
-| Charge drift 0 to 70 C at 1.2 V (qspike_drift) | 5% | 0.14% | 0.14% | 0.47% | met |
-| Static supply current (idle_current) | 8 uA | 4.22 uA | | | met |
-| Start-up settling of synapse 0 within 0.3% (startup) | 50 us | 45.3 us | 46.6 us | 41.9 us | met |
-| Comparator noise, estimate from .noise, schematic (comparator_noise) | 300 uV | 234 uV | 203 uV | 267 uV | stretch, met |
-| Charge per spike, model against transistors at the model's code (model_qspike) | 3% | 0.0001% | 0.00004% | 0.63% | met |
-| Spikes on the pattern at a loaded code 8, transistors and model (pattern_count) | 1 spike | 11, 11 | 10, 10 | 11, 11 | met |
-| Firing-rate spread of 64 modelled neurons after the trim (population_rate_sigma), model | 1% | 1.10% | 1.30% | 1.06% | stretch, missed |
+| Charge per spike after trim, nominal (function_typical, function_corners) | 3% | 0.28% | 0.05% | 0.71% | met |
+| Charge per spike after trim, worst of 6 samples (qspike_trimmed) | 3% | 1.54% | 1.64% | 1.42% | met |
+| Charge per spike before trim, code 8, worst of 6 samples (qspike_untrimmed) | reported | 5.29% | 13.65% | 8.88% | stretch |
+| Trim code found, nominal |  | 7 | 4 | 11 |  |
+| DAC INL, worst of 16 samples, synapse 0 and an spf_dac (dac_inl) | 0.5 LSB | 0.056 | 0.059 | 0.067 | met |
+| DAC INL, worst of 16 samples, synapse 0 on spf_core alone (core_dac_inl) | 0.5 LSB | 0.056 | 0.059 | 0.067 | met |
+| gm/ID of weight stacks and on switches, worst of 0 and 70 C, 1.08 and 1.32 V (weight_gmid) | 12 /V | 10.44 | 10.31 | 10.42 | met |
+| DAC stacks above saturation, worst of the same (readback) | 50 mV | 67.0 | 69.2 | 55.2 |  |
+| Charge drift 0 to 70 C at 1.2 V (qspike_drift) | 5% | 0.92% | 0.10% | 0.80% | met |
+| Static supply current (idle_current) | 8 uA | 4.50 uA |  |  | met |
+| Start-up settling of synapse 0 within 0.3% (startup) | 50 us | 25.8 us | 19.9 us | 19.7 us | met |
+| Current into a membrane at vrst, 6 samples (memleak_rest, project row) | 30 pA either sign | 7.0 to 8.0 pA | 2.5 to 2.9 pA | -7.8 to 8.6 pA | met |
+| Follower phase margin, schematic (follower_phase_margin_schematic, project row) | 45 deg | 65.6 deg | 66.6 deg | 65.2 deg | met |
+| Comparator noise, estimate from .noise, schematic (comparator_noise) | 300 uV | 234 uV | 203 uV | 267 uV | stretch |
+| Charge per spike, model against transistors at the model's code (model_qspike) | 3% | 0.095% | 0.118% | 0.235% | met |
+| Spikes on the pattern at a loaded code 8, transistors and model (pattern_count) | 1 spike | 11, 11 | 10, 10 | 12, 12 | met |
+| Firing-rate spread of 64 modelled neurons after the trim (population_rate_sigma), model | 1% | 1.10% | 1.32% | 0.89% | stretch |
 | Logic testbench failures, reset test unknown outputs (logic_bench, logic_reset) | 0 | 0, 0 | | | met |
-| spf_ctrl routed: violations, worst setup and hold slack at slow and fast with 5% derate (flow rows) | 0, 0 ns, 0 ns | 0, 599.54 ns, 0.125 ns | | | met |
+| spf_ctrl routed: violations, worst setup and hold slack at slow and fast with 5% derate (flow rows) | 0, 0 ns, 0 ns | 0, 599.54 ns, 0.114 ns | | | met |
 
 The model (`tools/spf_model.py`) steps the logic one clock cycle at a time, as `spf_ctrl` runs it, and
 integrates each synapse's measured current into the membrane's measured capacitance between edges, with the
@@ -168,44 +170,39 @@ in steady firing. `make event-charge` delivers one event at each code onto a mem
 
 ## CI time
 
-On this machine's 8 cores, `.ci/run` on a clean clone of commit 05e208f took 3182 s (53.0 minutes) with
-nothing else running, against the aim of 30 minutes. The spec checks of `signoff/spenfire.toml` took 2397 s,
-its planted faults 627 s, and `signoff/spf_core.toml` with the build about 2.5 minutes. The run on commit
-6419224, with the integrator's trim fault in place of the comparator's, printed the same 3,913 figures and took
-3159 s. Before the model, the logic bench and the flow were added, the run on commit 1747202 took 2497 s.
+On this machine's 8 cores, `.ci/run` on a clean clone of commit 0ca7c15 took 5299 s (88.3 minutes) with
+nothing else running, against the aim of 30 minutes, and 588 CPU-minutes in all (user and system time of
+the whole run from `/usr/bin/time`). The spec checks of `signoff/spenfire.toml` took 4516 s and its planted faults
+632 s. The run on commit 05e208f took 3182 s.
 
-The table gives the wall time of one run of each bench in the 05e208f run. The command benches run several
-simulations at once: the model, pattern and population benches run their block runs in three threads, the
-pattern deck among them, and the drift bench runs its two held runs together.
+The table gives the wall time of each bench's runs in the spec checks of the 0ca7c15 run, from the launch of its command to the
+last write of its log (33072 s in all), beside the 05e208f run. The command benches run several
+simulations at once: the model, pattern and population benches run their block runs in three threads, and the
+drift bench runs its two held runs together, so their wall time undercounts their CPU time.
 
-| Bench | Runs | Seconds a run (median) |
-|---|---|---|
-| trim | 21 | 480 |
-| pattern (command, with the block runs) | 3 | 1079 |
-| drift (command) | 3 | 758 |
-| model (command, block runs and a held run) | 3 | 240 |
-| startup (command) | 3 | 81 |
-| idle | 1 | 99 |
-| population (command) | 3 | 63 |
-| flow (command) | 1 | 59 |
-| dac (two DACs) | 48 | 28 |
-| readback (command) | 12 | 10 |
-| cmpnoise | 3 | 5 |
-| logic (command) | 1 | 4 |
+| Bench | Runs | Seconds a run (median) | Seconds in all | Share | Runs and seconds a run on 05e208f |
+|---|---|---|---|---|---|
+| trim | 21 | 958 | 20019 | 61% | 21, 480 |
+| pattern | 3 | 1630 | 4923 | 15% | 3, 1079 |
+| drift | 3 | 1380 | 4041 | 12% | 3, 758 |
+| dac | 48 | 28 | 1359 | 4% | 48, 28 |
+| model | 3 | 393 | 1171 | 4% | 3, 240 |
+| startup | 3 | 149 | 445 | 1% | 3, 81 |
+| memleak | 18 | 20 | 354 | 1% | new |
+| readback | 12 | 21 | 263 | 1% | 12, 10 |
+| population | 3 | 68 | 200 | 1% | 3, 63 |
+| idle | 1 | 133 | 133 | 0% | 1, 99 |
+| flow | 1 | 76 | 76 | 0% | 1, 59 |
+| follower | 3 | 23 | 66 | 0% | new |
+| cmpnoise | 3 | 5 | 17 | 0% | 3, 5 |
+| logic | 1 | 6 | 6 | 0% | 1, 4 |
 
-The trim deck dominates, and the pattern deck is the longest single run. signoff takes the rows in their
-locked order, so the eighteen trim samples run first and the three nominal trim runs of the function rows come
-near the end. The faults run after the spec checks and share the cores among them: the dac fault's 48 runs took
-626 s there, against 190 s when it ran alone. The cuts that weaken no check are: the drift's held runs and the
-model's transistor run load their code and never search, the pattern runs at a loaded code, a burst of three
-events brings the first spike of each measured phase early, the trim deck's second phase reuses the first
-phase's no-input current, and the model's block runs are operating points, AC points and transients of a few
-microseconds. The whole-neuron fixture's clock crosses vdd/2 at one corner of a slow waveform instead of on
-2 ns edges, and the decks take a 50 ns maximum step in place of 20 ns (`doc/failures/digital-clock.rst`). A
-100 ns step would save more, but it stopped one trim sample (`doc/failures/timestep.rst`). The charge tolerance
-that the extracted core needed costs about 17% on every whole-neuron run. The planted integrator fault of
-6419224 reran the trim deck and was replaced by the comparator fault, which reruns the idle deck, although the
-fault phase took only 82 s less, because the dac fault's runs set its length.
+What this issue's changes added: every whole-neuron deck releases rst_n at 50.25 us instead of 20.25 us, so the
+trim deck runs 225 us instead of 183 us and the pattern deck 215 us instead of 179 us; the trim deck's tighter
+charge tolerance (`doc/failures/timestep.rst`); the follower's 125 and the start-up cell's 9 transistors in every
+whole-neuron run; and two new benches, memleak (21 operating points and sweeps) and follower (3 runs). The trim,
+pattern and drift benches have a 60-minute time-out, since a run took 20 to 28 minutes on a loaded machine. The
+cuts that bring CI back toward its aim are not made yet.
 
 ## Tools
 
