@@ -35,6 +35,8 @@ EVENT_CODES = (1, 2, 4, 8, 15)
 LOOP_CURRENTS = (1.2e-6, 300e-9, 40e-9)
 COMPARATORS = 64
 COMPARATOR_SEED = 11
+# the whole-neuron fixture's shunt and tolerances (benches/neuron_bench.inc)
+FIXTURE_OPTIONS = (".option rshunt=1e12", ".option vntol=1e-7 chgtol=1e-15")
 
 
 # the whole analog neuron with its logic pins driven by the bench
@@ -73,8 +75,7 @@ def membrane_deck(header, netlist, osdi=None):
         f'.include "{netlist}"',
         f'.include "{NEURON}"',
         "* A 1 TOhm shunt on every node gives the floating trim plates and off gates a path, as in the neuron fixture.",
-        ".option rshunt=1e12",
-        ".option vntol=1e-7 chgtol=1e-15",
+        *FIXTURE_OPTIONS,
         ".option method=gear reltol=1e-4",
         "vvdd vdd 0 {vdd}",
         "ibias ibias 0 {ibias}",
@@ -274,8 +275,7 @@ def loop_deck(header, netlist, osdi=None):
         ".option method=gear reltol=1e-4",
         "* The neuron fixture's shunt and tolerances. Without them the 40 nA crossing stopped at ff_hot with a",
         "* timestep too small once the trim switches became stacks, and the shunt alone did not help.",
-        ".option rshunt=1e12",
-        ".option vntol=1e-7 chgtol=1e-15",
+        *FIXTURE_OPTIONS,
         ".control",
         *([f"pre_osdi {osdi}"] if osdi else []),
         "set noaskquit",
