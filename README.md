@@ -171,7 +171,7 @@ in steady firing. `make event-charge` delivers one event at each code onto a mem
 ## CI time
 
 On this machine's 8 cores, `.ci/run` on a clean clone of commit 0ca7c15 took 5299 s (88.3 minutes) with
-nothing else running, against the aim of 30 minutes, and 588 CPU-minutes in all (user and system time of
+nothing else running, against the aim of 30 minutes, and 588 CPU-minutes in all against the limit of 240 (user and system time of
 the whole run from `/usr/bin/time`). The spec checks of `signoff/spenfire.toml` took 4516 s and its planted faults
 632 s. The run on commit 05e208f took 3182 s.
 
