@@ -4,9 +4,10 @@ spenfire neuron datasheet
 spenfire integrates weighted input events on a membrane capacitor and fires a spike each time the integrated
 charge reaches its threshold. Each of the eight synapses holds a 4-bit weight. An event on synapse k, sampled
 on a rising clock edge, steers w_k x 20 nA onto the membrane for exactly one 1 MHz period, so it delivers
-w_k x 20 fC. The comparator fires when the membrane passes vref (0.4 V), the pulse generator issues a spike of
-about 0.7 us and holds the membrane at vrst (0.1 V) for about 2 us, and integration then starts again. Charge
-that arrives during the hold is lost. A programmable leak drains the membrane toward vrst.
+w_k x 20 fC. The comparator fires when the membrane passes vref (0.4 V), the neuron issues a spike of about
+0.5 us (the spike width of the model's parameter table) and holds the membrane at vrst (0.1 V) for about 2 us,
+and integration then starts again. Charge that arrives during the hold is lost. A programmable leak drains the
+membrane toward vrst.
 
 The charge that fires one spike is set by the membrane capacitance, which a 4-bit trim adjusts in steps of
 2.67% of 4.0 pF. After reset the logic finds the trim code itself by delivering a reference charge of
@@ -47,7 +48,8 @@ Pins
    * - rst_n
      - in
      - CMOS
-     - logic reset, held low at least 50 us after vdd and ibias are up; its release starts the trim
+     - logic reset, held low at least 50 us after vdd and ibias ramp up on a discharged neuron, and longer
+       after a brief supply drop (Start-up and trim); its release starts the trim
    * - ev[7:0]
      - in
      - CMOS
@@ -113,6 +115,11 @@ after a 5 us ramp at tt, 19.9 us at ss_cold and 19.7 us at ff_hot (Performance t
 50 us, so the 50 us wait leaves at least 24.2 us to spare. With a 10 us ramp the schematic read 20.8, 22.8
 and 26.6 us. The benches release rst_n at 50.25 us.
 
+The 50 us wait holds after a supply ramp on a discharged neuron, which is what the startup bench runs. After a
+brief supply drop the start-up cell does not act again: sense has not discharged, so only the 200 nA bench
+current pulls the gate lines down and the bias settles more slowly. 50 us is then not enough at the slow
+corner (a failing case), and rst_n must be held low longer.
+
 The spike output is high for about 20 us after the supply comes up, while the pulse generator's timing
 capacitors charge for the first time (trim deck at tt, in the plot below). The logic is in reset then and
 ignores it, and a user of spike should ignore it until ready rises. The logic's own wait for a quiet spike
@@ -174,11 +181,11 @@ Performance
 -----------
 
 Figures from the run of ``.ci/run`` on a clean clone of commit 0ca7c15, with the row that judges each in
-parentheses. Figures on transistors take spf_core as its extracted layout and the other blocks as
-schematics, and the trim, readback, drift, idle, startup, pattern and model benches simulate the whole neuron
-with its logic. The error of the charge per spike is against the nominal
-1.184 pC, and the worst of 6 fixed-seed mismatch samples is given beside the nominal run. The logic's own
-rows are under Control logic below.
+parentheses. Figures on transistors take spf_core as its extracted layout and the other blocks as schematics,
+and the trim, readback, drift, idle, startup, pattern and model benches simulate the whole neuron with its
+logic. Every charge per spike is measured with synapse 0 alone driven at code 2 (40 nA), the other synapses
+idle. The error of the charge per spike is against the nominal 1.184 pC, and the worst of 6 fixed-seed
+mismatch samples is given beside the nominal run. The logic's own rows are under Control logic below.
 
 .. list-table::
    :header-rows: 1
@@ -188,17 +195,17 @@ rows are under Control logic below.
      - tt
      - ss_cold
      - ff_hot
-   * - Charge per spike after trim, nominal (function_typical, function_corners)
+   * - Charge per spike after trim, synapse 0 alone at 40 nA, nominal (function_typical, function_corners)
      - 3%
      - 0.28%
      - 0.05%
      - 0.71%
-   * - Charge per spike after trim, worst of 6 samples (qspike_trimmed)
+   * - Charge per spike after trim, synapse 0 alone at 40 nA, worst of 6 samples (qspike_trimmed)
      - 3%
      - 1.54%
      - 1.64%
      - 1.42%
-   * - Charge per spike before trim, code 8, worst of 6 samples (qspike_untrimmed)
+   * - Charge per spike before trim, code 8, synapse 0 alone at 40 nA, worst of 6 samples (qspike_untrimmed)
      - reported
      - 5.29%
      - 13.65%
@@ -466,7 +473,8 @@ follower_phase_margin_schematic), so CI runs that bench and no other here. The f
      - 0.77
      - 1
    * - pulse
-     - spike width, membrane hold and bias copy (us, us, nA)
+     - the generator alone, without the reset's feedback: spike width, membrane hold and bias copy (us, us,
+       nA)
      - 0.71, 2.04, 20.0
      - 0.71, 2.09, 20.0
      - 0.72, 2.00, 20.0
@@ -812,6 +820,10 @@ dac_headroom bench reads its drop at 15.3 mV against 30.
 When off, the start-up cell's sense copy draws about 39 pA of gate current from vbp at ff_hot, 0.02% of the
 master's 200 nA, which moves every weight by as much.
 
-The charge per spike against input rate, the model's currents, the modelled yield of a large population and
-CI's 30-minute aim are not done yet. The firing-rate spread of the modelled population after the trim is 1.06
-to 1.30%, over the stretch limit of 1%, for the reasons given under Model.
+The charge per spike is measured with synapse 0 alone at code 2 (40 nA). Input through one synapse, up to its
+full weight of 300 nA, holds it within 3%. With several synapses driven at once, about 1.2 uA in all, the
+charge per spike is more than 3% above nominal, a failing case: the membrane keeps rising through the
+comparator's delay, the I t_d term of the charge per spike under Model. No bench of the project drives several
+synapses at once. The model's currents, the modelled yield of a large population and CI's 30-minute aim are
+not done yet. The firing-rate spread of the modelled population after the trim is 1.06 to 1.30%, over the
+stretch limit of 1%, for the reasons given under Model.

@@ -148,7 +148,8 @@ Review of the complete design
 
 Once every row was met, the netlists, benches, model and layout were read again as a sensor designer uses the
 neuron, with short runs on copies of the design and the waveforms of the clean-clone CI run of commit be988c0.
-The findings are D1 to D8 (design), L1 to L10 (layout) and P1 to P5 (the plan's next step).
+The findings are D1 to D8 (design), L1 to L10 (layout) and P1 to P5 (the plan's next step), and D9 comes from
+a later reading of the README and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -202,6 +203,10 @@ The findings are D1 to D8 (design), L1 to L10 (layout) and P1 to P5 (the plan's 
      - The output switch's comment gives its off leakage, the mirror's headroom comment names the
        dac_headroom run, the comparator-bias note describes the cascoded copies that are built, and the
        README and this table cite the 30-sample run for what it showed.
+     - reading
+   * - D9
+     - The documents gave the charge per spike, the spike width and the rst_n wait without their conditions.
+     - Each names its input or case; several synapses at once and a brief supply drop are failing cases.
      - reading
    * - L1
      - The drain tracks of bits 3 to 0 ran side by side, so the charge that moved them at an event was 7.9,

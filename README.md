@@ -6,7 +6,9 @@ steers that synapse's weight, from 0 to 15 units of 20 nA, onto a 4 pF membrane 
 When the membrane crosses 0.4 V the neuron emits a spike and holds the membrane at 0.1 V for its refractory
 time. Every weight is an above-threshold copy of one 200 nA bench current, and a binary search at start-up
 trims the membrane capacitor against synapse 0 itself, so the input charge that fires one spike is held near
-1.184 pC.
+1.184 pC. Input through one synapse, up to its full weight of 300 nA, holds that figure within 3%. With several
+synapses driven at once, about 1.2 uA in all, the charge per spike is more than 3% above nominal, a failing
+case, because the membrane keeps rising through the comparator's delay (the datasheet's Open items).
 
 ```
  ibias 200 nA ─► spf_mirror ──vbp, vcp──► spf_dac x8 ──────┐            vref 0.4 V
@@ -38,16 +40,17 @@ use.
 
 Figures from the run of `.ci/run` on a clean clone of commit 0ca7c15 (8 cores), which ended in SIGNOFF PASS
 for both configurations. Every row that includes spf_core simulates its extracted layout, and the integrator, the follower, the start-up cell,
-the comparator, the pulse generator and synapses 1 to 7 are schematics. The mismatch rows add fixed-seed
+the comparator, the pulse generator and synapses 1 to 7 are schematics. Every charge per spike is measured
+with synapse 0 alone driven at code 2 (40 nA), the other synapses idle. The mismatch rows add fixed-seed
 samples to the nominal run (6 for the trimmed charge, 16 for the INL), and each figure is the worst of its runs
 at that corner. The drift bench sets 1.2 V and its own temperatures at each corner's process. Rows marked
 model come from the Python model, with its parameters from block runs at the same corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| Charge per spike after trim, nominal (function_typical, function_corners) | 3% | 0.28% | 0.05% | 0.71% | met |
-| Charge per spike after trim, worst of 6 samples (qspike_trimmed) | 3% | 1.54% | 1.64% | 1.42% | met |
-| Charge per spike before trim, code 8, worst of 6 samples (qspike_untrimmed) | reported | 5.29% | 13.65% | 8.88% | stretch |
+| Charge per spike after trim, synapse 0 alone at 40 nA, nominal (function_typical, function_corners) | 3% | 0.28% | 0.05% | 0.71% | met |
+| Charge per spike after trim, synapse 0 alone at 40 nA, worst of 6 samples (qspike_trimmed) | 3% | 1.54% | 1.64% | 1.42% | met |
+| Charge per spike before trim, code 8, synapse 0 alone at 40 nA, worst of 6 samples (qspike_untrimmed) | reported | 5.29% | 13.65% | 8.88% | stretch |
 | Trim code found, nominal |  | 7 | 4 | 11 |  |
 | DAC INL, worst of 16 samples, synapse 0 and an spf_dac (dac_inl) | 0.5 LSB | 0.056 | 0.059 | 0.067 | met |
 | DAC INL, worst of 16 samples, synapse 0 on spf_core alone (core_dac_inl) | 0.5 LSB | 0.056 | 0.059 | 0.067 | met |
@@ -132,8 +135,10 @@ At power-up both gate lines of the weight mirror ride up with the supply. The st
 pulls them down with about 1 uA until a plain copy of the master conducts, then turns itself off for good.
 Synapse 0's full scale settles within 0.3% 19.7 to 25.8 us after a 5 us supply ramp at the three corners on the
 extracted core (startup bench in the CI run of 6960942, schematic of the other blocks) and 20.8 to 26.6 us after a 10 us ramp on the
-schematic. rst_n must stay low for 50 us after vdd and ibias are up, which leaves at least 24 us to spare, and
-every bench releases it at 50.25 us. The logic also waits for spike to be low for four cycles after rst_n
+schematic. After a supply ramp on a discharged neuron rst_n must stay low for 50 us after vdd and ibias are up,
+which leaves at least 24 us to spare, and every bench releases it at 50.25 us. After a brief supply drop the
+start-up cell does not act again and 50 us is not enough at the slow corner, so rst_n must then be held low
+longer (the datasheet's Start-up and trim). The logic also waits for spike to be low for four cycles after rst_n
 rises, because the pulse generator holds spike high for about 20 us after power-up. Each trial of the search
 now delivers its full charge. At tt the membrane peaks at 394.8, 404.2, 404.0 and 402.7 mV in the four trials,
 where the first trial of the earlier design stopped at 302 mV.
