@@ -820,10 +820,9 @@ dac_headroom bench reads its drop at 15.3 mV against 30.
 When off, the start-up cell's sense copy draws about 39 pA of gate current from vbp at ff_hot, 0.02% of the
 master's 200 nA, which moves every weight by as much.
 
-The charge per spike is measured with synapse 0 alone at code 2 (40 nA). Input through one synapse, up to its
-full weight of 300 nA, holds it within 3%. With several synapses driven at once, about 1.2 uA in all, the
-charge per spike is more than 3% above nominal, a failing case: the membrane keeps rising through the
-comparator's delay, the I t_d term of the charge per spike under Model. No bench of the project drives several
-synapses at once. The model's currents, the modelled yield of a large population and CI's 30-minute aim are
-not done yet. The firing-rate spread of the modelled population after the trim is 1.06 to 1.30%, over the
-stretch limit of 1%, for the reasons given under Model.
+Input through one synapse, up to its full weight of 300 nA, holds the charge per spike within 3% of nominal.
+With several synapses driven at once, about 1.2 uA in all, the charge per spike is more than 3% above nominal,
+a failing case: the membrane keeps rising through the comparator's delay, the I t_d term of the charge per
+spike under Model. No bench of the project drives several synapses at once. The model's currents, the modelled
+yield of a large population and CI's 30-minute aim are not done yet. The firing-rate spread of the modelled
+population after the trim is 1.06 to 1.30%, over the stretch limit of 1%, for the reasons given under Model.
